@@ -1,0 +1,37 @@
+channel_supply: supply current of the enabled channel, inputs at common mode
+.include $ROOT/cells/channel.spice
+
+* supply, references and enable
+vdd vdd 0 {vdd}
+vcmref vcmsrc 0 {vcm}
+rcm vcmsrc vcm 100
+xcmdec vcm 0 cap_cmim w=73u l=73u
+ven ensrc 0 pwl(0 0 100u 0 101u {vdd})
+ren ensrc en 10k
+
+* sensor at rest, 10 kohm a side
+vip sp 0 {vcm}
+vin sn 0 {vcm}
+rsp sp inp 10k
+rsn sn inn 10k
+
+xdut inp inn vcm en outp outn vdd 0 channel
+
+* adc sampling capacitors
+xadcp outp 0 cap_cmim w=36.5u l=36.5u
+xadcn outn 0 cap_cmim w=36.5u l=36.5u
+
+* stack nodes snap at the enable edge or after a supply ramp, and with 10 fF
+* or less to ground the step control fails there
+.option cshunt=1e-13
+
+.include $ROOT/benches/power_down.inc
+
+.control
+save vdd#branch outp outn
+tran 10u 20m 0 20u
+meas tran iavg avg vdd#branch from=15m to=20m
+let idd_ua = -iavg*1e6
+print idd_ua
+.endc
+.end

@@ -1,0 +1,144 @@
+cmfb_loop: loop gain and enable transient of both common-mode loops
+
+vdd vdd 0 {vdd}
+vcm vcm_source 0 {vcm}
+rcm vcm_source vcm 10k
+ccm vcm 0 10p
+
+* enable edge at 20 us, then the channel's own enable and bias blocks
+ven en_source 0 dc {vdd} pwl(0 0 20u 0 22u {vdd})
+ren en_source en 10k
+xenable en enb enbuf vdd 0 enable
+xbias enbuf enb vbp vbn vdd 0 bias
+
+* inputs held at vcm
+rinp vcm_source inp 10k
+rinn vcm_source inn 10k
+
+* node 1
+x1 inp inn v1p v1n vbp vbn trim1 vdd 0 ota_in
+xq v1n v1p v1p v1n vbp vbn trim1 vdd 0 ota
+x3 outn outp v1p v1n vbp vbn trim1 vdd 0 ota
+xcmfb1 v1p v1n vcm fb1 vbp enb vdd 0 cmfb
+
+* loop probes between each cmfb and its loads
+vprobe1 trim1 fb1 dc 0 ac 0
+iprobe1 0 fb1 dc 0 ac 0
+vprobe2 trim2 fb2 dc 0 ac 0
+iprobe2 0 fb2 dc 0 ac 0
+
+* node 1 capacitance, 38.1 pF floating and 8 pF a side grounded
+xcf1_1 v1p v1n cap_cmim w=65u l=65u
+xcf1_2 v1n v1p cap_cmim w=65u l=65u
+xcf1_3 v1p v1n cap_cmim w=65u l=65u
+xcf1_4 v1n v1p cap_cmim w=65u l=65u
+xcf1_5 v1p v1n cap_cmim w=65u l=65u
+xcf1_6 v1n v1p cap_cmim w=65u l=65u
+xcg1p v1p 0 cap_cmim w=73u l=73u
+xcg1n v1n 0 cap_cmim w=73u l=73u
+
+* node 2
+x2 v1p v1n outp outn vbp vbn trim2 vdd 0 ota
+xcmfb2 outp outn vcm fb2 vbp enb vdd 0 cmfb
+
+* node 2 capacitance, 57.2 pF floating and 2 pF a side grounded
+xcf2_1 outp outn cap_cmim w=69u l=69u
+xcf2_2 outn outp cap_cmim w=69u l=69u
+xcf2_3 outp outn cap_cmim w=69u l=69u
+xcf2_4 outn outp cap_cmim w=69u l=69u
+xcf2_5 outp outn cap_cmim w=69u l=69u
+xcf2_6 outn outp cap_cmim w=69u l=69u
+xcf2_7 outp outn cap_cmim w=69u l=69u
+xcf2_8 outn outp cap_cmim w=69u l=69u
+xcg2p outp 0 cap_cmim w=36.5u l=36.5u
+xcg2n outn 0 cap_cmim w=36.5u l=36.5u
+
+* adc sampling capacitors
+xadcp outp 0 cap_cmim w=36.5u l=36.5u
+xadcn outn 0 cap_cmim w=36.5u l=36.5u
+
+* the operating point does not converge from zero on these gigaohm nodes
+.nodeset v(v1p)=1.5 v(v1n)=1.5 v(outp)=1.5 v(outn)=1.5 v(fb1)=0.93 v(fb2)=0.93
+
+* at the slow corner (0 C) the gigaohm nodes inside the stacks leave the
+* operating point without a solution, so 1 Tohm from each node to ground
+* (3 pA at most, against 100 nA a side) lets it solve
+.option rshunt=1e12
+
+* at the default reltol the enable-edge transient stops with a too-small
+* time step on vcm within 40 us of the edge
+.option reltol=1e-4
+
+.control
+op
+let cm1_op_v = (v(v1p)+v(v1n))/2
+let cm2_op_v = (v(outp)+v(outn))/2
+print cm1_op_v cm2_op_v
+
+* loop 1, voltage then current injection
+* middlebrook's combination t = (tv ti - 1)/(tv + ti + 2), with the voltage runs in plots ac1 and ac3
+save fb1 trim1 fb2 trim2 vprobe1#branch vprobe2#branch
+alter @vprobe1[acmag] = 1
+ac dec 20 0.1 10meg
+let tv1 = -v(fb1)/v(trim1)
+alter @vprobe1[acmag] = 0
+alter @iprobe1[acmag] = 1
+ac dec 20 0.1 10meg
+alter @iprobe1[acmag] = 0
+let il1 = -i(vprobe1)
+let ti1 = (1 - il1)/il1
+let t1 = (ac1.tv1*ti1 - 1)/(ac1.tv1 + ti1 + 2)
+let t1db = db(t1)
+let t1ph = cph(t1)*180/pi
+let loop1_dc_db = t1db[0]
+print loop1_dc_db
+if (t1db[0] gt 0) and (vecmin(t1db) lt 0)
+  meas ac ugf1_hz when t1db=0 fall=1
+  meas ac phase1 find t1ph when t1db=0 fall=1
+  let pm1_deg = 180 + phase1
+  print ugf1_hz pm1_deg
+else
+  echo "loop 1 has no unity-gain crossing"
+end
+
+* loop 2
+alter @vprobe2[acmag] = 1
+ac dec 20 0.1 10meg
+let tv2 = -v(fb2)/v(trim2)
+alter @vprobe2[acmag] = 0
+alter @iprobe2[acmag] = 1
+ac dec 20 0.1 10meg
+alter @iprobe2[acmag] = 0
+let il2 = -i(vprobe2)
+let ti2 = (1 - il2)/il2
+let t2 = (ac3.tv2*ti2 - 1)/(ac3.tv2 + ti2 + 2)
+let t2db = db(t2)
+let t2ph = cph(t2)*180/pi
+let loop2_dc_db = t2db[0]
+print loop2_dc_db
+if (t2db[0] gt 0) and (vecmin(t2db) lt 0)
+  meas ac ugf2_hz when t2db=0 fall=1
+  meas ac phase2 find t2ph when t2db=0 fall=1
+  let pm2_deg = 180 + phase2
+  print ugf2_hz pm2_deg
+else
+  echo "loop 2 has no unity-gain crossing"
+end
+
+* enable edge
+save v1p v1n outp outn vcm
+tran 0.5u 1.5m
+let cm1 = (v(v1p)+v(v1n))/2
+let cm2 = (v(outp)+v(outn))/2
+meas tran cm1_v avg cm1 from=1.4m to=1.5m
+meas tran cm2_v avg cm2 from=1.4m to=1.5m
+meas tran vcm_v avg v(vcm) from=1.4m to=1.5m
+meas tran cm1_peak_v max cm1 from=20u to=1.5m
+meas tran cm2_peak_v max cm2 from=20u to=1.5m
+let cm1_offset_mv = (cm1_v - vcm_v)*1000
+let cm2_offset_mv = (cm2_v - vcm_v)*1000
+let overshoot1_mv = (cm1_peak_v - cm1_v)*1000
+let overshoot2_mv = (cm2_peak_v - cm2_v)*1000
+print cm1_offset_mv cm2_offset_mv overshoot1_mv overshoot2_mv
+.endc
+.end

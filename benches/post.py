@@ -1,0 +1,128 @@
+#!/usr/bin/env python3
+"""Figures of the channel benches from the records their decks write.
+
+    python3 benches/post.py BENCH [FOLDER]
+
+FOLDER defaults to $SIGNOFF_DIR. Figures are printed as 'name = number';
+any bad or missing record exits non-zero and prints none.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+
+import measure  # noqa: E402
+
+CURVES = ("g_ota_125", "g_ota_150", "g_ota_175", "g_in_125", "g_in_150", "g_in_175")
+
+
+def ota_dc(folder):
+    _, columns = measure.read_wrdata(folder / "ota_dc.dat")
+    vid = columns["v(vid)"] if "v(vid)" in columns else next(iter(columns.values()))
+    spans = {}
+    peaks = {}
+    for name in CURVES:
+        curve = measure.column(columns, name)
+        spans[name] = measure.linear_range(vid, curve)
+        peaks[name] = float(max(curve))
+    narrowest = min(spans, key=spans.get)
+    found = [(f"span_{name[2:]}_v", spans[name]) for name in CURVES]
+    found += [("gm_peak_ns", peaks["g_ota_150"] * 1e9), ("gm_in_peak_ns", peaks["g_in_150"] * 1e9)]
+    found.append(("linear_range_v", spans[narrowest]))
+    return found
+
+
+def channel_ac(folder):
+    _, columns = measure.read_wrdata(folder / "channel_ac.dat")
+    frequency = next(iter(columns.values())).real
+    gain = measure.column(columns, "gain")
+    corner, peaking = measure.cutoff(frequency, gain)
+    return [("cutoff_hz", corner), ("peaking_db", peaking), ("dc_gain_db", float(gain[0]))]
+
+
+def channel_thd(folder):
+    _, columns = measure.read_wrdata(folder / "channel_thd.dat")
+    time = next(iter(columns.values()))
+    return [("thd_dbc", measure.thd_dbc(time, measure.column(columns, "vdiff"), 50.0, 4))]
+
+
+def channel_wake(folder, edge=100e-6):
+    _, columns = measure.read_wrdata(folder / "channel_wake.dat")
+    time = next(iter(columns.values()))
+    plus = measure.column(columns, "v(outp)")
+    minus = measure.column(columns, "v(outn)")
+    difference = plus - minus
+    settle = measure.settle_time(time, [difference, plus, minus], edge, 0.01)
+    final_cm = measure.final_value(time, (plus + minus) / 2)
+    final_diff = measure.final_value(time, difference)
+    after = time >= edge
+    common = (measure.column(columns, "cm1")[after], (plus + minus)[after] / 2)
+    return [
+        ("wake_ms", settle * 1e3),
+        ("final_cm_v", final_cm),
+        ("final_vdiff_v", final_diff),
+        ("cm_peak_v", float(max(max(c) for c in common))),
+    ]
+
+
+def channel_tran(folder, low=50.0, high=4000.0):
+    _, columns = measure.read_wrdata(folder / "channel_tran.dat")
+    time = next(iter(columns.values()))
+    output = measure.column(columns, "vdiff")
+    source = measure.column(columns, "vin")
+    gains = []
+    for frequency, periods in ((low, 2), (high, 160)):
+        out = measure.tone_amplitude(time, output, frequency, periods)
+        into = measure.tone_amplitude(time, source, frequency, periods)
+        if out <= 0.0 or into <= 0.0:
+            raise ValueError(f"no tone at {frequency:g} Hz")
+        gains.append(20.0 * math.log10(out / into))
+    return [("gain_db", gains[0]), ("gain_4k_db", gains[1]), ("rejection_db", gains[0] - gains[1])]
+
+
+def bias_start(folder, starts=(("a", 100e-6), ("b", 10e-6))):
+    """Start-up of the tail-current copy in both cases, from the enable edge
+    (a) and from the start of the supply ramp (b); the later one counts."""
+    _, columns = measure.read_wrdata(folder / "bias_start.dat")
+    time = next(iter(columns.values()))
+    currents = {case: measure.column(columns, f"i{case}") for case, _ in starts}
+    times = {case: measure.rise_time_to(time, currents[case], edge, 0.9) for case, edge in starts}
+    found = [(f"start_{case}_us", times[case] * 1e6) for case, _ in starts]
+    found += [("final_na", measure.final_value(time, currents[case]) * 1e9) for case, _ in starts]
+    found.append(("start_us", max(times.values()) * 1e6))
+    return found
+
+
+BENCHES = {
+    "ota_dc": ota_dc,
+    "channel_ac": channel_ac,
+    "channel_thd": channel_thd,
+    "channel_wake": channel_wake,
+    "channel_tran": channel_tran,
+    "bias_start": bias_start,
+}
+
+
+def main(argv):
+    if len(argv) not in (1, 2) or argv[0] not in BENCHES:
+        print(f"usage: post.py {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("post.py: no folder and no SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        found = BENCHES[argv[0]](Path(folder))
+    except (ValueError, KeyError) as error:
+        print(f"post.py {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in found:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,368 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT / "tools"))
+
+import measure  # noqa: E402
+
+
+def uneven_time(stop, count, seed=1):
+    """Strictly increasing time points with steps that vary by a factor of 4."""
+    steps = np.random.default_rng(seed).uniform(1.0, 4.0, count - 1)
+    return np.concatenate([[0.0], np.cumsum(steps)]) * stop / steps.sum()
+
+
+def write_wrdata(path, names, columns):
+    lines = [" ".join(f"{name:<15}" for name in names)]
+    for row in zip(*columns):
+        lines.append(" ".join(f"{value: .8e}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_cli(*args):
+    return subprocess.run([sys.executable, str(ROOT / "tools" / "measure.py"), *map(str, args)],
+                          capture_output=True, text=True, timeout=30)
+
+
+# thd and tone
+
+FREQ = 50.0
+
+
+def distorted(t, amplitudes, offset=0.2):
+    v = offset + amplitudes[1] * np.sin(2 * math.pi * FREQ * t)
+    for order, amplitude in amplitudes.items():
+        if order > 1:
+            v = v + amplitude * np.cos(2 * math.pi * order * FREQ * t + 0.1 * order)
+    return v
+
+
+def test_thd_known_harmonics():
+    t = uneven_time(6.3 / FREQ, 40000)
+    v = distorted(t, {1: 1.0, 2: 0.1, 3: 0.05})
+    expected = 20 * math.log10(math.hypot(0.1, 0.05))
+    assert measure.thd_dbc(t, v, FREQ, 4) == pytest.approx(expected, abs=0.01)
+
+
+def test_thd_counts_ninth_but_not_tenth():
+    t = uneven_time(4 / FREQ, 60000)
+    v = distorted(t, {1: 2.0, 2: 0.02, 9: 0.04, 10: 0.5})
+    expected = 20 * math.log10(math.hypot(0.02, 0.04) / 2.0)
+    assert measure.thd_dbc(t, v, FREQ, 4) == pytest.approx(expected, abs=0.02)
+
+
+def test_thd_uses_last_periods_only():
+    t = uneven_time(8 / FREQ, 40000)
+    v = distorted(t, {1: 1.0, 3: 0.01})
+    v = v + np.where(t < 3.5 / FREQ, 0.3 * np.sin(2 * math.pi * 2 * FREQ * t), 0.0)
+    assert measure.thd_dbc(t, v, FREQ, 4) == pytest.approx(-40.0, abs=0.01)
+    assert measure.thd_dbc(t, v, FREQ, 8) > -20.0
+
+
+def test_tone_amplitude():
+    t = uneven_time(5.5 / FREQ, 30000)
+    v = distorted(t, {1: 0.37, 2: 0.2, 5: 0.1}, offset=1.5)
+    assert measure.tone_amplitude(t, v, FREQ, 5) == pytest.approx(0.37, rel=1e-4)
+    assert measure.tone_amplitude(t, v, 2 * FREQ, 10) == pytest.approx(0.2, rel=1e-4)
+
+
+def test_thd_rejects_short_record():
+    t = uneven_time(3.9 / FREQ, 4000)
+    with pytest.raises(ValueError):
+        measure.thd_dbc(t, np.sin(2 * math.pi * FREQ * t), FREQ, 4)
+    with pytest.raises(ValueError):
+        measure.thd_dbc(t, np.sin(2 * math.pi * FREQ * t), FREQ, 0)
+
+
+# settle and rise
+
+TAU = 1e-3
+EDGE = 2e-3
+
+
+def step(t, tau, start=0.0, stop=1.0):
+    response = stop + (start - stop) * np.exp(-np.clip(t - EDGE, 0.0, None) / tau)
+    return np.where(t < EDGE, start, response)
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_settle_picks_the_later_signal(slow_first):
+    t = np.linspace(0.0, 40 * TAU, 40001)
+    fast = step(t, TAU, stop=1.0)
+    slow = step(t, 2 * TAU, stop=-0.5)
+    signals = [slow, fast] if slow_first else [fast, slow]
+    assert measure.settle_time(t, signals, EDGE, 0.01) == pytest.approx(2 * TAU * math.log(100), rel=1e-3)
+
+
+@pytest.mark.parametrize("taus", [(TAU, 3 * TAU), (3 * TAU, TAU)])
+def test_settle_either_signal_last(taus):
+    t = np.linspace(0.0, 60 * TAU, 60001)
+    signals = [step(t, taus[0], start=1.0, stop=2.0), step(t, taus[1], start=3.0, stop=2.5)]
+    expected = max(taus[0] * math.log(100 / 2.0), taus[1] * math.log(100 * 0.5 / 2.5))
+    assert measure.settle_time(t, signals, EDGE, 0.01) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settle_near_zero_uses_absolute_band():
+    t = np.linspace(0.0, 40 * TAU, 40001)
+    decay = step(t, TAU, start=0.5, stop=0.0)
+    assert measure.settle_time(t, [decay], EDGE, 0.01) == pytest.approx(t[-1] - EDGE)
+    assert measure.settle_time(t, [decay], EDGE, 0.01, absolute=0.005) == pytest.approx(
+        TAU * math.log(100), rel=1e-3)
+    with pytest.raises(ValueError):
+        measure.settle_time(t, [0.0 * decay], EDGE, 0.01)
+
+
+def test_settle_ringing():
+    t = np.linspace(0.0, 30 * TAU, 300001)
+    x = np.clip(t - EDGE, 0.0, None)
+    ring = 1.0 - np.exp(-x / TAU) * np.cos(2 * math.pi * x / TAU)
+    measured = measure.settle_time(t, [ring], EDGE, 0.01)
+    envelope = TAU * math.log(100)
+    assert envelope - TAU < measured <= envelope
+    assert abs(ring[t >= EDGE + measured + 1e-6] - 1.0).max() <= 0.01 + 1e-9
+
+
+def test_settle_final_value_is_mean_of_last_percent():
+    t = np.linspace(0.0, 10 * TAU, 1001)
+    final = t[t >= 0.99 * t[-1]].mean()
+    assert measure.settle_time(t, [t], EDGE, 0.01) == pytest.approx(0.99 * final - EDGE, rel=1e-9)
+
+
+def test_settle_unsettled_gives_whole_record():
+    t = np.linspace(0.0, 10 * TAU, 1001)
+    late = np.where(t >= t[-2] + 1e-9, 1.0, 0.0)
+    assert measure.settle_time(t, [np.ones_like(t), late], EDGE, 0.01) == pytest.approx(10 * TAU - EDGE)
+
+
+@pytest.mark.parametrize("stop", [1.2, -0.7])
+def test_rise_time_to(stop):
+    t = np.linspace(0.0, 30 * TAU, 30001)
+    v = step(t, TAU, stop=stop)
+    assert measure.rise_time_to(t, v, EDGE, 0.9) == pytest.approx(TAU * math.log(10), rel=1e-3)
+    assert measure.rise_time_to(t, v, EDGE, 0.5) == pytest.approx(TAU * math.log(2), rel=1e-3)
+
+
+def test_rise_time_counts_from_edge():
+    t = np.linspace(0.0, 30 * TAU, 30001)
+    v = step(t, TAU)
+    late = measure.rise_time_to(t, v, EDGE + TAU, 0.9)
+    assert late == pytest.approx(TAU * math.log(10) - TAU, rel=1e-3)
+
+
+# linear range
+
+def trapezoid(x):
+    return np.clip(np.minimum(x + 1.3, 1.5 - x), 0.0, 0.8) / 0.8 + np.where((x > 2.5) & (x < 3.0), 0.97, 0.0)
+
+
+def test_linear_range_contiguous_about_peak():
+    x = np.linspace(-2.0, 4.0, 6001)
+    g = 1e-7 * trapezoid(x)
+    lower, upper = measure.linear_edges(x, g, 0.05)
+    assert (lower, upper) == pytest.approx((-1.3 + 0.8 * 0.95, 1.5 - 0.8 * 0.95), abs=1e-9)
+    assert measure.linear_range(x, g, 0.05) == pytest.approx(2.8 - 2 * 0.8 * 0.95, abs=1e-9)
+    assert measure.linear_range(x, g, 0.10) == pytest.approx(2.8 - 2 * 0.8 * 0.9, abs=1e-9)
+
+
+def test_linear_range_descending_sweep():
+    x = np.linspace(4.0, -2.0, 601)
+    g = trapezoid(x)
+    assert measure.linear_edges(x, g) == pytest.approx((-0.54, 0.74), abs=1e-9)
+
+
+def test_linear_range_of_a_smooth_peak():
+    x = np.linspace(-1.0, 1.0, 20001)
+    g = 1.0 / (1.0 + (x / 0.4) ** 2)
+    assert measure.linear_range(x, g, 0.05) == pytest.approx(2 * 0.4 * math.sqrt(1 / 0.95 - 1), rel=1e-5)
+
+
+def test_linear_range_peak_at_sweep_end():
+    x = np.linspace(0.0, 1.0, 101)
+    assert measure.linear_edges(x, 1.0 - x, 0.05) == pytest.approx((0.0, 0.05), abs=1e-9)
+    assert measure.linear_edges(x, x, 0.05) == pytest.approx((0.95, 1.0), abs=1e-9)
+
+
+def test_linear_range_rejects_a_jump_between_states():
+    x = np.linspace(-0.8, 0.8, 321)
+    g = 1.6e-7 * (1.0 - 0.1 * x ** 2)
+    g[3:5] = -1.2e-5
+    with pytest.raises(ValueError, match="negative"):
+        measure.linear_range(x, g, 0.05)
+    with pytest.raises(ValueError, match="negative"):
+        measure.linear_range(x[::-1], g[::-1], 0.05)
+
+
+# cutoff and peaking
+
+def response_db(f, f0, q, gain=1.0):
+    x = f / f0
+    return 20 * np.log10(gain / np.abs(1 - x ** 2 + 1j * x / q))
+
+
+def test_cutoff_first_order():
+    f = np.logspace(0, 5, 251)
+    mag = 20 * np.log10(0.5 / np.abs(1 + 1j * f / 300.0))
+    corner, peaking = measure.cutoff(f, mag)
+    assert corner == pytest.approx(300.0, rel=1e-3)
+    assert peaking == 0.0
+
+
+def test_cutoff_butterworth():
+    f = np.logspace(0, 5, 251)
+    corner, peaking = measure.cutoff(f, response_db(f, 285.0, 1 / math.sqrt(2), gain=2.0))
+    assert corner == pytest.approx(285.0, rel=1e-3)
+    assert peaking == 0.0
+
+
+def test_cutoff_peaking_q2():
+    q = 2.0
+    f0 = 300.0
+    f = np.sort(np.append(np.logspace(0, 5, 251), f0 * math.sqrt(1 - 1 / (2 * q * q))))
+    corner, peaking = measure.cutoff(f, response_db(f, f0, q))
+    y = (1.75 + math.sqrt(1.75 ** 2 + 4)) / 2
+    assert corner == pytest.approx(f0 * math.sqrt(y), rel=1e-3)
+    peak = 20 * math.log10(q / math.sqrt(1 - 1 / (4 * q * q)))
+    assert peaking == pytest.approx(peak - response_db(f[0], f0, q), abs=1e-9)
+
+
+def test_cutoff_interpolates_in_log_frequency():
+    corner, peaking = measure.cutoff([10.0, 100.0, 1000.0, 10000.0], [0.0, 0.0, -20.0, -40.0])
+    assert corner == pytest.approx(100.0 * 10 ** (10 * math.log10(2) / 20), rel=1e-12)
+    assert peaking == 0.0
+
+
+def test_cutoff_needs_the_roll_off():
+    f = np.logspace(0, 2, 50)
+    with pytest.raises(ValueError):
+        measure.cutoff(f, response_db(f, 300.0, 0.7))
+
+
+# bad input
+
+T = np.linspace(0.0, 0.1, 1001)
+V = np.sin(2 * math.pi * FREQ * T)
+CALLS = {
+    "thd": lambda t, v: measure.thd_dbc(t, v, FREQ, 2),
+    "tone": lambda t, v: measure.tone_amplitude(t, v, FREQ, 2),
+    "settle": lambda t, v: measure.settle_time(t, [v], 0.01, 0.01, 1e-3),
+    "rise": lambda t, v: measure.rise_time_to(t, v, 0.0, 0.5),
+    "linear": lambda t, v: measure.linear_range(t, None if v is None else v + 1.5, 0.05),
+    "cutoff": lambda t, v: measure.cutoff(None if t is None else t + 1.0, None if v is None else 10.0 * v),
+}
+BAD = {
+    "missing": (None, V),
+    "missing values": (T, None),
+    "empty": (np.array([]), np.array([])),
+    "nan": (T, np.where(T > 0.05, np.nan, V)),
+    "inf": (np.where(T > 0.05, np.inf, T), V),
+    "unordered": (np.concatenate([T[:500], T[501:502], T[500:501], T[502:]]), V),
+    "repeated": (np.concatenate([T[:500], T[499:999]]), V[:999]),
+    "too short": (T[:1], V[:1]),
+    "unequal lengths": (T, V[:-3]),
+    "two-dimensional": (np.vstack([T, T]), np.vstack([V, V])),
+}
+
+
+@pytest.mark.parametrize("kind", CALLS)
+def test_good_input_passes(kind):
+    assert np.all(np.isfinite(CALLS[kind](T, V)))
+
+
+@pytest.mark.parametrize("kind", CALLS)
+@pytest.mark.parametrize("case", BAD)
+def test_bad_input_raises(kind, case):
+    t, v = BAD[case]
+    with pytest.raises(ValueError):
+        CALLS[kind](t, v)
+
+
+def test_bad_arguments_raise():
+    with pytest.raises(ValueError):
+        measure.thd_dbc(T, V, float("nan"), 2)
+    with pytest.raises(ValueError):
+        measure.thd_dbc(T, V, FREQ, 2.5)
+    with pytest.raises(ValueError):
+        measure.settle_time(T, [V], 0.5, 0.01)
+    with pytest.raises(ValueError):
+        measure.settle_time(T, [], 0.01, 0.01)
+    with pytest.raises(ValueError):
+        measure.rise_time_to(T, V, 0.0, 1.5)
+    with pytest.raises(ValueError):
+        measure.linear_range(T, -np.abs(V), 0.05)
+    with pytest.raises(ValueError):
+        measure.rise_time_to(T, 0.0 * V, 0.0, 0.9)
+
+
+# command line
+
+def test_cli_thd_and_tone(tmp_path):
+    t = uneven_time(4.5 / FREQ, 20000)
+    v = distorted(t, {1: 0.5, 2: 0.005})
+    path = tmp_path / "thd.dat"
+    write_wrdata(path, ["time", "v(outp)", "vdiff"], [t, 1.5 + v / 2, v])
+
+    done = run_cli("thd", path, "--freq", FREQ, "--periods", 4, "--signal", "vdiff")
+    assert done.returncode == 0, done.stderr
+    name, value = done.stdout.strip().split(" = ")
+    assert name == "thd_dbc"
+    assert float(value) == pytest.approx(-40.0, abs=0.01)
+
+    done = run_cli("tone", path, "--freq", FREQ, "--periods", 4, "--signal", "V(OUTP)", "--prefix", "out")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.startswith("out_amplitude = ")
+    assert float(done.stdout.split("=")[1]) == pytest.approx(0.25, rel=1e-4)
+
+
+def test_cli_settle_two_signals(tmp_path):
+    t = np.linspace(0.0, 40 * TAU, 4001)
+    path = tmp_path / "wake.dat"
+    write_wrdata(path, ["time", "outp", "outn"], [t, step(t, TAU, stop=1.6), step(t, 2 * TAU, stop=1.4)])
+    done = run_cli("settle", path, "--edge", EDGE, "--signal", "outp", "--signal", "outn")
+    assert done.returncode == 0, done.stderr
+    assert float(done.stdout.split("=")[1]) == pytest.approx(2 * TAU * math.log(100), rel=2e-3)
+
+
+def test_cli_on_ngspice_records():
+    done = run_cli("cutoff", CASES / "rc_ac.dat", "--signal", "vdb(out)")
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.strip().splitlines())
+    assert float(figures["cutoff_hz"]) == pytest.approx(1 / (2 * math.pi * 1e-3), rel=1e-3)
+    assert float(figures["peaking_db"]) == 0.0
+
+    complex_done = run_cli("cutoff", CASES / "rc_ac.dat", "--signal", "v(out)")
+    assert complex_done.stdout == done.stdout
+
+    done = run_cli("rise", CASES / "rc_step.dat", "--signal", "v(out)", "--edge", 1e-3, "--fraction", 0.9)
+    assert done.returncode == 0, done.stderr
+    assert float(done.stdout.split("=")[1]) == pytest.approx(1e-3 * math.log(10), rel=2e-3)
+
+    done = run_cli("settle", CASES / "rc_step.dat", "--signal", "v(in)", "--signal", "v(out)", "--edge", 1e-3)
+    assert float(done.stdout.split("=")[1]) == pytest.approx(1e-3 * math.log(100), rel=2e-3)
+
+
+@pytest.mark.parametrize("case", ["garbled.dat", "nan.dat", "nan_other.dat", "ragged.dat", "header_only.dat", "unordered.dat",
+                                  "absent.dat"])
+def test_cli_bad_file_fails(case):
+    done = run_cli("rise", CASES / case, "--signal", "vdiff", "--edge", 0.0)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert done.stderr
+
+
+def test_cli_bad_options_fail():
+    record = CASES / "rc_step.dat"
+    for args in (["rise", record, "--signal", "v(mid)", "--edge", 1e-3],
+                 ["thd", record, "--signal", "v(out)", "--freq", 50, "--periods", 4],
+                 ["rise", record, "--signal", "v(out)"],
+                 ["cutoff", CASES / "rc_ac.dat", "--signal", "frequencies"],
+                 ["noise", record, "--signal", "v(out)"]):
+        done = run_cli(*args)
+        assert done.returncode != 0, args
+        assert done.stdout == ""

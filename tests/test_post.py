@@ -1,0 +1,157 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+POST = ROOT / "benches" / "post.py"
+
+
+def write_wrdata(path, names, columns):
+    lines = [" ".join(f"{name:<15}" for name in names)]
+    for row in zip(*columns):
+        lines.append(" ".join(f"{value: .10e}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_post(bench, folder):
+    result = subprocess.run([sys.executable, str(POST), bench, str(folder)],
+                            capture_output=True, text=True, timeout=60)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures.setdefault(name, []).append(float(value))
+    return result.returncode, figures
+
+
+# ota_dc
+
+CURVES = ("g_ota_125", "g_ota_150", "g_ota_175", "g_in_125", "g_in_150", "g_in_175")
+
+
+def write_ota_dc(folder, widths):
+    vid = np.linspace(-0.8, 0.8, 321)
+    curves = [160e-9 * (1.0 - (vid / width) ** 2) for width in widths]
+    write_wrdata(folder / "ota_dc.dat", ["v(vid)", *CURVES], [vid, *curves])
+
+
+@pytest.mark.parametrize("narrow", [1, 5])
+def test_ota_dc_prints_the_narrowest_span(tmp_path, narrow):
+    # a parabola drops 5% at sqrt(0.05) of its width
+    widths = [3.0] * 6
+    widths[narrow] = 2.0
+    write_ota_dc(tmp_path, widths)
+    code, figures = run_post("ota_dc", tmp_path)
+    assert code == 0
+    assert figures["linear_range_v"] == [pytest.approx(2 * 2.0 * math.sqrt(0.05), abs=0.01)]
+    assert figures["gm_peak_ns"] == [pytest.approx(160.0, rel=1e-3)]
+
+
+# bias_start
+
+def write_bias_start(folder, tau_a, tau_b, final_a=100e-9, final_b=100e-9):
+    time = np.linspace(0.0, 3e-3, 6001)
+    ia = np.where(time > 100e-6, final_a * (1 - np.exp(-(time - 100e-6) / tau_a)), 0.0)
+    ib = np.where(time > 10e-6, final_b * (1 - np.exp(-(time - 10e-6) / tau_b)), 0.0)
+    write_wrdata(folder / "bias_start.dat", ["time", "ia", "ib"], [time, ia, ib])
+
+
+@pytest.mark.parametrize("tau_a, tau_b", [(150e-6, 250e-6), (250e-6, 150e-6)])
+def test_bias_start_takes_the_later_case(tmp_path, tau_a, tau_b):
+    write_bias_start(tmp_path, tau_a, tau_b)
+    code, figures = run_post("bias_start", tmp_path)
+    assert code == 0
+    assert figures["start_a_us"] == [pytest.approx(tau_a * math.log(10) * 1e6, rel=0.01)]
+    assert figures["start_b_us"] == [pytest.approx(tau_b * math.log(10) * 1e6, rel=0.01)]
+    assert figures["start_us"] == [pytest.approx(250e-6 * math.log(10) * 1e6, rel=0.01)]
+
+
+def test_bias_start_prints_both_finals(tmp_path):
+    write_bias_start(tmp_path, 100e-6, 100e-6, final_a=100e-9, final_b=40e-9)
+    code, figures = run_post("bias_start", tmp_path)
+    assert code == 0
+    assert figures["final_na"] == [pytest.approx(100.0, rel=1e-3), pytest.approx(40.0, rel=1e-3)]
+
+
+def test_bias_start_dead_core_fails(tmp_path):
+    time = np.linspace(0.0, 3e-3, 601)
+    write_wrdata(tmp_path / "bias_start.dat", ["time", "ia", "ib"],
+                 [time, np.zeros_like(time), np.zeros_like(time)])
+    code, figures = run_post("bias_start", tmp_path)
+    assert code != 0
+    assert figures == {}
+
+
+# channel_wake
+
+def test_channel_wake_known_answer(tmp_path):
+    tau = 1e-3
+    time = np.linspace(0.0, 15e-3, 15001)
+    settled = np.where(time > 100e-6, 1 - np.exp(-(time - 100e-6) / tau), 0.0)
+    plus = 1.5 + 0.2 * settled
+    minus = 1.5 - 0.2 * settled
+    common = np.full_like(time, 1.5)
+    write_wrdata(tmp_path / "channel_wake.dat",
+                 ["time", "v(outp)", "v(outn)", "cm1", "vcmfb1", "vcmfb2"],
+                 [time, plus, minus, common, common, common])
+    code, figures = run_post("channel_wake", tmp_path)
+    assert code == 0
+    # the difference is last into 1%, at tau ln 100
+    assert figures["wake_ms"] == [pytest.approx(tau * math.log(100) * 1e3, rel=0.01)]
+    assert figures["final_cm_v"] == [pytest.approx(1.5, abs=1e-4)]
+    assert figures["final_vdiff_v"] == [pytest.approx(0.4, rel=1e-3)]
+
+
+# channel_tran
+
+def test_channel_tran_known_answer(tmp_path):
+    time = np.arange(0.0, 60e-3, 2e-6)
+    low = np.sin(2 * math.pi * 50.0 * time)
+    high = np.sin(2 * math.pi * 4000.0 * time)
+    source = 0.2 * low + 0.2 * high
+    output = 0.2 * 0.5 * low + 0.2 * 0.005 * high
+    write_wrdata(tmp_path / "channel_tran.dat", ["time", "vdiff", "vin"], [time, output, source])
+    code, figures = run_post("channel_tran", tmp_path)
+    assert code == 0
+    assert figures["gain_db"] == [pytest.approx(20 * math.log10(0.5), abs=0.02)]
+    assert figures["rejection_db"] == [pytest.approx(40.0, abs=0.1)]
+
+
+# channel_ac
+
+def test_channel_ac_first_order(tmp_path):
+    frequency = np.logspace(0, 5, 251)
+    gain = -10 * np.log10(1 + (frequency / 300.0) ** 2)
+    write_wrdata(tmp_path / "channel_ac.dat", ["frequency", "gain"], [frequency, gain])
+    code, figures = run_post("channel_ac", tmp_path)
+    assert code == 0
+    assert figures["cutoff_hz"] == [pytest.approx(300.0, rel=0.01)]
+    assert figures["peaking_db"] == [pytest.approx(0.0, abs=1e-6)]
+
+
+# bad records
+
+@pytest.mark.parametrize("bench", ["ota_dc", "channel_ac", "channel_thd", "channel_wake",
+                                   "channel_tran", "bias_start"])
+def test_missing_record_fails(tmp_path, bench):
+    code, figures = run_post(bench, tmp_path)
+    assert code != 0
+    assert figures == {}
+
+
+@pytest.mark.parametrize("bench", ["ota_dc", "channel_ac", "channel_thd", "channel_wake",
+                                   "channel_tran", "bias_start"])
+def test_garbled_record_fails(tmp_path, bench):
+    (tmp_path / f"{bench}.dat").write_text((CASES / "garbled.dat").read_text())
+    code, figures = run_post(bench, tmp_path)
+    assert code != 0
+    assert figures == {}
+
+
+def test_unknown_bench_fails(tmp_path):
+    code, _ = run_post("nobench", tmp_path)
+    assert code != 0

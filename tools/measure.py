@@ -1,0 +1,389 @@
+#!/usr/bin/env python3
+"""Measurements on ngspice records, as functions and as bench post-scripts.
+
+    python3 tools/measure.py KIND FILE [options]
+
+FILE is written by wrdata with wr_singlescale and wr_vecnames set. Figures are
+printed as 'name = number' lines; any bad input exits non-zero and prints none.
+"""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+HALF_POWER_DB = 10.0 * math.log10(2.0)
+SAMPLES_PER_PERIOD = 2048
+FINAL_FRACTION = 0.01
+
+
+def _vector(name, values, minimum=2):
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional")
+    if array.size == 0:
+        raise ValueError(f"{name} is empty")
+    if array.size < minimum:
+        raise ValueError(f"{name} has {array.size} points, at least {minimum} are needed")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds non-finite values")
+    return array
+
+
+def _scale(name, values, minimum=2):
+    array = _vector(name, values, minimum)
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name} is not strictly increasing")
+    return array
+
+
+def _pair(scale_name, scale, name, values, minimum=2):
+    scale = _scale(scale_name, scale, minimum)
+    values = _vector(name, values, minimum)
+    if values.size != scale.size:
+        raise ValueError(f"{name} has {values.size} points, {scale_name} has {scale.size}")
+    return scale, values
+
+
+def _number(name, value, low=None, high=None):
+    if value is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is not finite")
+    if low is not None and value <= low:
+        raise ValueError(f"{name} must be above {low:g}")
+    if high is not None and value > high:
+        raise ValueError(f"{name} must be at most {high:g}")
+    return value
+
+
+def final_value(t, v):
+    """Mean over the last 1% of the record's time span."""
+    tail = t >= t[-1] - FINAL_FRACTION * (t[-1] - t[0])
+    return float(np.mean(v[tail]))
+
+
+def _crossing(t0, t1, e0, e1):
+    """Time where a quantity linear between (t0, e0) and (t1, e1) is zero."""
+    if e0 == e1:
+        return t1
+    return t0 + (t1 - t0) * e0 / (e0 - e1)
+
+
+# spectral figures
+
+def _harmonics(t, v, freq, periods, orders):
+    t, v = _pair("t", t, "v", v)
+    freq = _number("freq", freq, low=0.0)
+    if periods is None or int(periods) != periods or periods < 1:
+        raise ValueError("periods must be a whole number of at least 1")
+    periods = int(periods)
+
+    start = t[-1] - periods / freq
+    if start < t[0]:
+        raise ValueError(f"the record is shorter than {periods} periods of {freq:g} Hz")
+    inside = np.count_nonzero(t >= start)
+    if inside < 2 * max(orders) + 2:
+        raise ValueError(f"only {inside} points in the last {periods} periods")
+
+    # uneven ngspice steps are interpolated onto a grid that ends one step
+    # before the last point, so the record holds whole periods exactly
+    count = SAMPLES_PER_PERIOD * periods
+    grid = start + np.arange(count) * (periods / freq) / count
+    samples = np.interp(grid, t, v)
+    phase = 2.0 * math.pi * freq * (grid - start)
+    amplitudes = []
+    for order in orders:
+        cosine = 2.0 / count * np.dot(samples, np.cos(order * phase))
+        sine = 2.0 / count * np.dot(samples, np.sin(order * phase))
+        amplitudes.append(math.hypot(cosine, sine))
+    return amplitudes
+
+
+def thd_dbc(t, v, freq, periods):
+    """THD over harmonics 2 to 9 in dBc, over the last whole periods."""
+    amplitudes = _harmonics(t, v, freq, periods, range(1, 10))
+    fundamental = amplitudes[0]
+    if fundamental <= 0.0:
+        raise ValueError(f"no component at {freq:g} Hz")
+    distortion = math.sqrt(sum(a * a for a in amplitudes[1:]))
+    return 20.0 * math.log10(max(distortion / fundamental, 1e-15))
+
+
+def tone_amplitude(t, v, freq, periods):
+    """Amplitude of the component at freq over the last whole periods."""
+    return _harmonics(t, v, freq, periods, [1])[0]
+
+
+# time-domain figures
+
+def settle_time(t, signals, t_edge, tolerance=0.01, absolute=0.0):
+    """Time from t_edge until every signal stays within its band about its final value.
+
+    The band is tolerance times the final value, but never narrower than
+    absolute, which sets the band of a signal that settles near zero. A
+    signal still outside its band at the end of the record gives the whole
+    record after the edge.
+    """
+    t = _scale("t", t, 3)
+    if signals is None:
+        raise ValueError("signals are missing")
+    if isinstance(signals, np.ndarray) and signals.ndim == 1:
+        signals = [signals]
+    signals = [_vector(f"signal {k}", s, 3) for k, s in enumerate(signals)]
+    if not signals:
+        raise ValueError("signals are empty")
+    t_edge = _number("t_edge", t_edge)
+    tolerance = _number("tolerance", tolerance, low=0.0, high=1.0)
+    absolute = _number("absolute", absolute)
+    if absolute < 0.0:
+        raise ValueError("absolute must not be negative")
+    if not t[0] <= t_edge < t[-1]:
+        raise ValueError("t_edge lies outside the record")
+
+    after = np.nonzero(t >= t_edge)[0]
+    latest = t_edge
+    for k, s in enumerate(signals):
+        if s.size != t.size:
+            raise ValueError(f"signal {k} has {s.size} points, t has {t.size}")
+        final = final_value(t, s)
+        band = max(tolerance * abs(final), absolute)
+        if band <= 0.0:
+            raise ValueError(f"signal {k} settles at zero, give an absolute band")
+        excess = np.abs(s[after] - final) - band
+        outside = np.nonzero(excess > 0.0)[0]
+        if outside.size == 0:
+            continue
+        last = outside[-1]
+        if last == after.size - 1:
+            return float(t[-1] - t_edge)
+        i, j = after[last], after[last + 1]
+        latest = max(latest, _crossing(t[i], t[j], excess[last], excess[last + 1]))
+    return float(latest - t_edge)
+
+
+def rise_time_to(t, v, t_edge, fraction=0.9):
+    """Time from t_edge until v first reaches fraction of its final value."""
+    t, v = _pair("t", t, "v", v, 3)
+    t_edge = _number("t_edge", t_edge)
+    fraction = _number("fraction", fraction, low=0.0, high=1.0)
+    if not t[0] <= t_edge < t[-1]:
+        raise ValueError("t_edge lies outside the record")
+
+    final = final_value(t, v)
+    if final == 0.0:
+        raise ValueError("the final value is zero")
+    level = fraction * final
+    after = np.nonzero(t >= t_edge)[0]
+    reached = np.nonzero(np.sign(final) * (v[after] - level) >= 0.0)[0]
+    if reached.size == 0:
+        raise ValueError("v never reaches the level")
+    first = reached[0]
+    if first == 0:
+        return 0.0
+    i, j = after[first - 1], after[first]
+    return float(_crossing(t[i], t[j], v[i] - level, v[j] - level) - t_edge)
+
+
+# sweep figures
+
+def linear_edges(x, g, drop=0.05):
+    """Ends of the contiguous span about the peak of g where g stays within drop of the peak."""
+    x = _vector("x", x, 3)
+    g = _vector("g", g, 3)
+    if g.size != x.size:
+        raise ValueError(f"g has {g.size} points, x has {x.size}")
+    steps = np.diff(x)
+    if np.all(steps < 0):
+        x, g = x[::-1], g[::-1]
+    elif not np.all(steps > 0):
+        raise ValueError("x is not strictly monotonic")
+    drop = _number("drop", drop, low=0.0, high=1.0)
+
+    peak = int(np.argmax(g))
+    if g[peak] <= 0.0:
+        raise ValueError("g has no positive peak")
+
+    # a transconductance below zero means the sweep jumped between states
+    if np.any(g < 0.0):
+        raise ValueError("g goes negative, so the sweep left its operating point")
+    excess = g - (1.0 - drop) * g[peak]
+
+    low = peak
+    while low > 0 and excess[low - 1] >= 0.0:
+        low -= 1
+    high = peak
+    while high < g.size - 1 and excess[high + 1] >= 0.0:
+        high += 1
+
+    lower = x[0] if low == 0 else _crossing(x[low - 1], x[low], excess[low - 1], excess[low])
+    upper = x[-1] if high == g.size - 1 else _crossing(x[high], x[high + 1], excess[high], excess[high + 1])
+    return float(lower), float(upper)
+
+
+def linear_range(x, g, drop=0.05):
+    """Span of x over which g stays within drop of its peak, about the peak."""
+    lower, upper = linear_edges(x, g, drop)
+    return upper - lower
+
+
+def cutoff(f, mag_db):
+    """-3 dB frequency against the lowest-frequency gain, and the peaking in dB."""
+    f, mag_db = _pair("f", f, "mag_db", mag_db, 2)
+    if f[0] <= 0.0:
+        raise ValueError("f must be positive")
+
+    reference = mag_db[0]
+    level = reference - HALF_POWER_DB
+    below = np.nonzero(mag_db < level)[0]
+    if below.size == 0:
+        raise ValueError("the response never falls 3 dB below its low-frequency gain")
+    k = below[0]
+    logs = np.log10(f)
+    corner = 10.0 ** _crossing(logs[k - 1], logs[k], mag_db[k - 1] - level, mag_db[k] - level)
+    peaking = max(float(np.max(mag_db) - reference), 0.0)
+    return float(corner), peaking
+
+
+# command line
+
+def read_wrdata(path):
+    """{name: column} of a wrdata file; a complex vector becomes one complex column."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error.strerror}") from None
+    lines = [line for line in lines if line.strip()]
+    if len(lines) < 2:
+        raise ValueError(f"{path} holds no data")
+
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, the header names {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number") from None
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path} holds non-finite values")
+
+    # ngspice names a complex vector twice, real part first
+    columns = {}
+    k = 0
+    while k < len(names):
+        name = names[k].lower()
+        if name in columns:
+            raise ValueError(f"{path}: {names[k]} appears twice")
+        if k + 1 < len(names) and names[k + 1].lower() == name:
+            columns[name] = table[:, k] + 1j * table[:, k + 1]
+            k += 2
+        else:
+            columns[name] = table[:, k]
+            k += 1
+    return names[0].lower(), columns
+
+
+def column(columns, name, complex_ok=False):
+    key = name.lower()
+    if key not in columns:
+        raise ValueError(f"no column {name}")
+    column = columns[key]
+    if np.iscomplexobj(column) and not complex_ok:
+        raise ValueError(f"{name} is complex")
+    return column
+
+
+def _arguments(argv):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    kinds = parser.add_subparsers(dest="kind", required=True, metavar="KIND")
+
+    def kind(name, text):
+        sub = kinds.add_parser(name, help=text)
+        sub.add_argument("file", metavar="FILE")
+        sub.add_argument("--prefix", default="", help="prepended to each figure name")
+        return sub
+
+    for name, text in (("thd", "THD of harmonics 2 to 9, thd_dbc"), ("tone", "amplitude at --freq, amplitude")):
+        sub = kind(name, text)
+        sub.add_argument("--signal", required=True)
+        sub.add_argument("--freq", type=float, required=True, help="fundamental in Hz")
+        sub.add_argument("--periods", type=int, required=True, help="whole periods at the end of the record")
+
+    sub = kind("settle", "settling time from --edge, settle_time")
+    sub.add_argument("--signal", action="append", required=True, help="repeat for more signals")
+    sub.add_argument("--edge", type=float, required=True, help="edge time in s")
+    sub.add_argument("--tolerance", type=float, default=0.01, help="relative band (default 0.01)")
+    sub.add_argument("--absolute", type=float, default=0.0, help="narrowest band, for signals that settle near zero")
+
+    sub = kind("rise", "time from --edge to --fraction of the final value, rise_time")
+    sub.add_argument("--signal", required=True)
+    sub.add_argument("--edge", type=float, required=True, help="edge time in s")
+    sub.add_argument("--fraction", type=float, default=0.9, help="fraction of the final value (default 0.9)")
+
+    sub = kind("linear", "span of the scale where --signal stays near its peak, linear_range")
+    sub.add_argument("--signal", required=True)
+    sub.add_argument("--drop", type=float, default=0.05, help="allowed drop from the peak (default 0.05)")
+
+    sub = kind("cutoff", "-3 dB frequency and peaking, cutoff_hz and peaking_db")
+    sub.add_argument("--signal", required=True, help="gain in dB, or a complex vector")
+
+    return parser.parse_args(argv)
+
+
+def figures(args):
+    """[(name, value)] for parsed arguments."""
+    _, columns = read_wrdata(args.file)
+    scale = next(iter(columns.values()))
+    if np.iscomplexobj(scale):
+        scale = scale.real
+
+    if args.kind == "thd":
+        return [("thd_dbc", thd_dbc(scale, column(columns, args.signal), args.freq, args.periods))]
+    if args.kind == "tone":
+        return [("amplitude", tone_amplitude(scale, column(columns, args.signal), args.freq, args.periods))]
+    if args.kind == "settle":
+        signals = [column(columns, name) for name in args.signal]
+        return [("settle_time", settle_time(scale, signals, args.edge, args.tolerance, args.absolute))]
+    if args.kind == "rise":
+        return [("rise_time", rise_time_to(scale, column(columns, args.signal), args.edge, args.fraction))]
+    if args.kind == "linear":
+        lower, upper = linear_edges(scale, column(columns, args.signal), args.drop)
+        return [("linear_range", upper - lower), ("linear_low", lower), ("linear_high", upper)]
+
+    gain = column(columns, args.signal, complex_ok=True)
+    if np.iscomplexobj(gain):
+        magnitude = np.abs(gain)
+        if np.any(magnitude <= 0.0):
+            raise ValueError(f"{args.signal} has zero magnitude")
+        gain = 20.0 * np.log10(magnitude)
+    frequency, peaking = cutoff(scale, gain)
+    return [("cutoff_hz", frequency), ("peaking_db", peaking)]
+
+
+def main(argv=None):
+    args = _arguments(argv)
+    try:
+        found = figures(args)
+    except ValueError as error:
+        print(f"measure {args.kind}: {error}", file=sys.stderr)
+        return 1
+    prefix = f"{args.prefix}_" if args.prefix else ""
+    for name, value in found:
+        print(f"{prefix}{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

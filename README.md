@@ -84,7 +84,7 @@ list, so the channel is not signed off yet.
 | `make cells` | types out `cells/ota.spice` and `cells/ota_in.spice` from `cells/gen_ota.py` |
 
 `bash .ci/run` installs what the tests need and runs `make test`. Its last run on a
-clean clone, with an empty HOME on 8 cores, took 3 min 30 s and ended
+clean clone, with an empty HOME on 8 cores, took 4 min 5 s and ended
 `SIGNOFF OPEN`.
 
 ## Documents

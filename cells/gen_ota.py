@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Writes cells/ota.spice and cells/ota_in.spice.
 
-The two cells differ only in the length of the degeneration resistors.
-Run `make cells` after changing a size here; the outputs are committed.
+ota_in is ota with a shorter degeneration and wider tails and loads. The
+layout script reads the same sizes, so run `make cells` after changing one
+here; the outputs are committed.
 """
 
 import sys
@@ -14,32 +15,39 @@ HERE = Path(__file__).resolve().parent
 PAIR_W = "8u"
 PAIR_L = "5u"
 
-# tail stacks, 100 nA each
-TAIL_W = "4u"
+# stacks, units kept at the fitted 10 um
 TAIL_L = "10u"
 TAIL_UNITS = 7
-
-# load stacks, 80 nA fixed and 20 nA trimmed
-LOAD_FIXED_W = "2u"
-LOAD_TRIM_W = "0.5u"
 LOAD_L = "10u"
 LOAD_UNITS = 12
 
-# degeneration a side: rhigh and rppd lengths at w = 0.5 um
-DEGENERATION = {
-    "ota": {"rhigh_l": "667u", "rppd_l": "1278u"},
-    "ota_in": {"rhigh_l": "531u", "rppd_l": "1017u"},
+# per cell: tail and load widths, degeneration lengths a side at w = 0.5 um
+SIZES = {
+    "ota": {
+        "tail_w": "4u", "load_fixed_w": "2u", "load_trim_w": "0.5u",
+        "rhigh_l": "667u", "rppd_l": "1278u",
+    },
+    "ota_in": {
+        "tail_w": "4.6u", "load_fixed_w": "2.3u", "load_trim_w": "0.575u",
+        "rhigh_l": "536u", "rppd_l": "1027u",
+    },
 }
-
 
 # reasons printed beside the first device of each group
 REASONS = {
     "pair": "40 um2 for 1 mV of pair offset, moderate inversion keeps vsg in its window",
-    "tail": "7 x 40 um2 at gm/id near 6 for 1.8 mV, units kept at the fitted 10 um",
-    "load_fixed": "80 nA from vbn, 12 units of 10 um for gm/id near 6",
-    "load_trim": "20 nA from vcmfb, a fifth of the load keeps the cmfb line light",
-    "ota": "2.16 Mohm rhigh and 0.70 Mohm rppd, G near 162 nS",
-    "ota_in": "1.72 Mohm rhigh and 0.56 Mohm rppd, G1 near 1.22 G for unity gain",
+    "ota": {
+        "tail": "7 x 40 um2 at gm/id near 6 for 1.8 mV, 100 nA",
+        "load_fixed": "80 nA from vbn, 12 units for gm/id near 6",
+        "load_trim": "20 nA from vcmfb, a fifth of the load keeps the cmfb line light",
+        "degeneration": "2.16 Mohm rhigh and 0.70 Mohm rppd, G near 162 nS",
+    },
+    "ota_in": {
+        "tail": "1.15 x the ota tail, 115 nA, so I R holds the range at cold with bcs passives",
+        "load_fixed": "1.15 x the ota load, 92 nA from vbn",
+        "load_trim": "1.15 x the ota trim, 23 nA from vcmfb",
+        "degeneration": "1.74 Mohm rhigh and 0.57 Mohm rppd, G1 near 1.22 G for unity gain",
+    },
 }
 
 
@@ -57,7 +65,8 @@ def stack(prefix, model, top, gate, bottom, bulk, width, length, units, reason="
 
 
 def cell(name):
-    deg = DEGENERATION[name]
+    size = SIZES[name]
+    reason = REASONS[name]
     out = [f".subckt {name} inp inn outp outn vbp vbn vcmfb vdd vss"]
 
     out.append("")
@@ -67,33 +76,33 @@ def cell(name):
 
     out.append("")
     out.append("* degeneration, rhigh with an rppd section a side")
-    out.append(f"xra1 sa ra vss rhigh w=0.5u l={deg['rhigh_l']} ; {REASONS[name]}")
-    out.append(f"xra2 ra mid vss rppd w=0.5u l={deg['rppd_l']} ; a quarter of R, its +170 ppm/K offsets rhigh")
-    out.append(f"xrb2 mid rb vss rppd w=0.5u l={deg['rppd_l']}")
-    out.append(f"xrb1 rb sb vss rhigh w=0.5u l={deg['rhigh_l']}")
+    out.append(f"xra1 sa ra vss rhigh w=0.5u l={size['rhigh_l']} ; {reason['degeneration']}")
+    out.append(f"xra2 ra mid vss rppd w=0.5u l={size['rppd_l']} ; a quarter of R, its +170 ppm/K offsets rhigh")
+    out.append(f"xrb2 mid rb vss rppd w=0.5u l={size['rppd_l']}")
+    out.append(f"xrb1 rb sb vss rhigh w=0.5u l={size['rhigh_l']}")
 
     out.append("")
     out.append("* tails")
-    out += stack("m3a", "sg13_hv_pmos", "vdd", "vbp", "sa", "vdd", TAIL_W, TAIL_L, TAIL_UNITS,
-                 REASONS["tail"])
-    out += stack("m3b", "sg13_hv_pmos", "vdd", "vbp", "sb", "vdd", TAIL_W, TAIL_L, TAIL_UNITS)
+    out += stack("m3a", "sg13_hv_pmos", "vdd", "vbp", "sa", "vdd", size["tail_w"], TAIL_L, TAIL_UNITS,
+                 reason["tail"])
+    out += stack("m3b", "sg13_hv_pmos", "vdd", "vbp", "sb", "vdd", size["tail_w"], TAIL_L, TAIL_UNITS)
 
     out.append("")
     out.append("* loads, fixed part on vbn and trimmed part on vcmfb")
     for side, node in (("a", "outn"), ("b", "outp")):
         out += stack(f"m2{side}f", "sg13_hv_nmos", node, "vbn", "vss", "vss",
-                     LOAD_FIXED_W, LOAD_L, LOAD_UNITS,
-                     REASONS["load_fixed"] if side == "a" else "")
+                     size["load_fixed_w"], LOAD_L, LOAD_UNITS,
+                     reason["load_fixed"] if side == "a" else "")
         out += stack(f"m2{side}t", "sg13_hv_nmos", node, "vcmfb", "vss", "vss",
-                     LOAD_TRIM_W, LOAD_L, LOAD_UNITS,
-                     REASONS["load_trim"] if side == "a" else "")
+                     size["load_trim_w"], LOAD_L, LOAD_UNITS,
+                     reason["load_trim"] if side == "a" else "")
 
     out.append(f".ends {name}")
     return out
 
 
 def main():
-    for name in DEGENERATION:
+    for name in SIZES:
         text = [f"* {name}: generated by cells/gen_ota.py, do not edit", ""] + cell(name)
         (HERE / f"{name}.spice").write_text("\n".join(text) + "\n")
     return 0

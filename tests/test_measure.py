@@ -1,5 +1,4 @@
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -24,11 +23,6 @@ def write_wrdata(path, names, columns):
     for row in zip(*columns):
         lines.append(" ".join(f"{value: .8e}" for value in row))
     path.write_text("\n".join(lines) + "\n")
-
-
-def run_cli(*args):
-    return subprocess.run([sys.executable, str(ROOT / "tools" / "measure.py"), *map(str, args)],
-                          capture_output=True, text=True, timeout=30)
 
 
 # thd and tone
@@ -300,69 +294,68 @@ def test_bad_arguments_raise():
         measure.rise_time_to(T, 0.0 * V, 0.0, 0.9)
 
 
-# command line
+# records
 
-def test_cli_thd_and_tone(tmp_path):
+def scale_of(columns):
+    scale = next(iter(columns.values()))
+    return scale.real if np.iscomplexobj(scale) else scale
+
+
+def test_record_thd_and_tone(tmp_path):
     t = uneven_time(4.5 / FREQ, 20000)
     v = distorted(t, {1: 0.5, 2: 0.005})
     path = tmp_path / "thd.dat"
     write_wrdata(path, ["time", "v(outp)", "vdiff"], [t, 1.5 + v / 2, v])
 
-    done = run_cli("thd", path, "--freq", FREQ, "--periods", 4, "--signal", "vdiff")
-    assert done.returncode == 0, done.stderr
-    name, value = done.stdout.strip().split(" = ")
-    assert name == "thd_dbc"
-    assert float(value) == pytest.approx(-40.0, abs=0.01)
-
-    done = run_cli("tone", path, "--freq", FREQ, "--periods", 4, "--signal", "V(OUTP)", "--prefix", "out")
-    assert done.returncode == 0, done.stderr
-    assert done.stdout.startswith("out_amplitude = ")
-    assert float(done.stdout.split("=")[1]) == pytest.approx(0.25, rel=1e-4)
+    _, columns = measure.read_wrdata(path)
+    time = scale_of(columns)
+    assert measure.thd_dbc(time, measure.column(columns, "vdiff"), FREQ, 4) == pytest.approx(-40.0, abs=0.01)
+    assert measure.tone_amplitude(time, measure.column(columns, "V(OUTP)"), FREQ, 4) == pytest.approx(0.25, rel=1e-4)
 
 
-def test_cli_settle_two_signals(tmp_path):
+def test_record_settle_two_signals(tmp_path):
     t = np.linspace(0.0, 40 * TAU, 4001)
     path = tmp_path / "wake.dat"
     write_wrdata(path, ["time", "outp", "outn"], [t, step(t, TAU, stop=1.6), step(t, 2 * TAU, stop=1.4)])
-    done = run_cli("settle", path, "--edge", EDGE, "--signal", "outp", "--signal", "outn")
-    assert done.returncode == 0, done.stderr
-    assert float(done.stdout.split("=")[1]) == pytest.approx(2 * TAU * math.log(100), rel=2e-3)
+    _, columns = measure.read_wrdata(path)
+    signals = [measure.column(columns, "outp"), measure.column(columns, "outn")]
+    settle = measure.settle_time(scale_of(columns), signals, EDGE)
+    assert settle == pytest.approx(2 * TAU * math.log(100), rel=2e-3)
 
 
-def test_cli_on_ngspice_records():
-    done = run_cli("cutoff", CASES / "rc_ac.dat", "--signal", "vdb(out)")
-    assert done.returncode == 0, done.stderr
-    figures = dict(line.split(" = ") for line in done.stdout.strip().splitlines())
-    assert float(figures["cutoff_hz"]) == pytest.approx(1 / (2 * math.pi * 1e-3), rel=1e-3)
-    assert float(figures["peaking_db"]) == 0.0
+def test_ngspice_records():
+    _, columns = measure.read_wrdata(CASES / "rc_ac.dat")
+    frequency = scale_of(columns)
+    corner, peaking = measure.cutoff(frequency, measure.column(columns, "vdb(out)"))
+    assert corner == pytest.approx(1 / (2 * math.pi * 1e-3), rel=1e-3)
+    assert peaking == 0.0
 
-    complex_done = run_cli("cutoff", CASES / "rc_ac.dat", "--signal", "v(out)")
-    assert complex_done.stdout == done.stdout
+    response = measure.column(columns, "v(out)", complex_ok=True)
+    assert np.iscomplexobj(response)
+    assert measure.cutoff(frequency, 20.0 * np.log10(np.abs(response))) == pytest.approx((corner, peaking), rel=1e-6)
 
-    done = run_cli("rise", CASES / "rc_step.dat", "--signal", "v(out)", "--edge", 1e-3, "--fraction", 0.9)
-    assert done.returncode == 0, done.stderr
-    assert float(done.stdout.split("=")[1]) == pytest.approx(1e-3 * math.log(10), rel=2e-3)
-
-    done = run_cli("settle", CASES / "rc_step.dat", "--signal", "v(in)", "--signal", "v(out)", "--edge", 1e-3)
-    assert float(done.stdout.split("=")[1]) == pytest.approx(1e-3 * math.log(100), rel=2e-3)
+    _, columns = measure.read_wrdata(CASES / "rc_step.dat")
+    time = scale_of(columns)
+    rise = measure.rise_time_to(time, measure.column(columns, "v(out)"), 1e-3, 0.9)
+    assert rise == pytest.approx(1e-3 * math.log(10), rel=2e-3)
+    signals = [measure.column(columns, "v(in)"), measure.column(columns, "v(out)")]
+    assert measure.settle_time(time, signals, 1e-3) == pytest.approx(1e-3 * math.log(100), rel=2e-3)
 
 
 @pytest.mark.parametrize("case", ["garbled.dat", "nan.dat", "nan_other.dat", "ragged.dat", "header_only.dat", "unordered.dat",
                                   "absent.dat"])
-def test_cli_bad_file_fails(case):
-    done = run_cli("rise", CASES / case, "--signal", "vdiff", "--edge", 0.0)
-    assert done.returncode != 0
-    assert done.stdout == ""
-    assert done.stderr
+def test_bad_record_fails(case):
+    with pytest.raises(ValueError):
+        _, columns = measure.read_wrdata(CASES / case)
+        measure.rise_time_to(scale_of(columns), measure.column(columns, "vdiff"), 0.0)
 
 
-def test_cli_bad_options_fail():
-    record = CASES / "rc_step.dat"
-    for args in (["rise", record, "--signal", "v(mid)", "--edge", 1e-3],
-                 ["thd", record, "--signal", "v(out)", "--freq", 50, "--periods", 4],
-                 ["rise", record, "--signal", "v(out)"],
-                 ["cutoff", CASES / "rc_ac.dat", "--signal", "frequencies"],
-                 ["noise", record, "--signal", "v(out)"]):
-        done = run_cli(*args)
-        assert done.returncode != 0, args
-        assert done.stdout == ""
+def test_bad_requests_fail():
+    _, step_columns = measure.read_wrdata(CASES / "rc_step.dat")
+    _, ac_columns = measure.read_wrdata(CASES / "rc_ac.dat")
+    with pytest.raises(ValueError):
+        measure.column(step_columns, "v(mid)")
+    with pytest.raises(ValueError):
+        measure.thd_dbc(scale_of(step_columns), measure.column(step_columns, "v(out)"), 50, 4)
+    with pytest.raises(ValueError):
+        measure.column(ac_columns, "v(out)")

@@ -1,13 +1,9 @@
-#!/usr/bin/env python3
-"""Measurements on ngspice records, as functions and as bench post-scripts.
+"""Measurements on ngspice records, called by benches/post.py.
 
-    python3 tools/measure.py KIND FILE [options]
-
-FILE is written by wrdata with wr_singlescale and wr_vecnames set. Figures are
-printed as 'name = number' lines; any bad input exits non-zero and prints none.
+Records are written by wrdata with wr_singlescale and wr_vecnames set. Any bad
+input raises ValueError.
 """
 
-import argparse
 import math
 import sys
 
@@ -252,7 +248,7 @@ def cutoff(f, mag_db):
     return float(corner), peaking
 
 
-# command line
+# records
 
 def read_wrdata(path):
     """{name: column} of a wrdata file; a complex vector becomes one complex column."""
@@ -303,87 +299,3 @@ def column(columns, name, complex_ok=False):
     if np.iscomplexobj(column) and not complex_ok:
         raise ValueError(f"{name} is complex")
     return column
-
-
-def _arguments(argv):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    kinds = parser.add_subparsers(dest="kind", required=True, metavar="KIND")
-
-    def kind(name, text):
-        sub = kinds.add_parser(name, help=text)
-        sub.add_argument("file", metavar="FILE")
-        sub.add_argument("--prefix", default="", help="prepended to each figure name")
-        return sub
-
-    for name, text in (("thd", "THD of harmonics 2 to 9, thd_dbc"), ("tone", "amplitude at --freq, amplitude")):
-        sub = kind(name, text)
-        sub.add_argument("--signal", required=True)
-        sub.add_argument("--freq", type=float, required=True, help="fundamental in Hz")
-        sub.add_argument("--periods", type=int, required=True, help="whole periods at the end of the record")
-
-    sub = kind("settle", "settling time from --edge, settle_time")
-    sub.add_argument("--signal", action="append", required=True, help="repeat for more signals")
-    sub.add_argument("--edge", type=float, required=True, help="edge time in s")
-    sub.add_argument("--tolerance", type=float, default=0.01, help="relative band (default 0.01)")
-    sub.add_argument("--absolute", type=float, default=0.0, help="narrowest band, for signals that settle near zero")
-
-    sub = kind("rise", "time from --edge to --fraction of the final value, rise_time")
-    sub.add_argument("--signal", required=True)
-    sub.add_argument("--edge", type=float, required=True, help="edge time in s")
-    sub.add_argument("--fraction", type=float, default=0.9, help="fraction of the final value (default 0.9)")
-
-    sub = kind("linear", "span of the scale where --signal stays near its peak, linear_range")
-    sub.add_argument("--signal", required=True)
-    sub.add_argument("--drop", type=float, default=0.05, help="allowed drop from the peak (default 0.05)")
-
-    sub = kind("cutoff", "-3 dB frequency and peaking, cutoff_hz and peaking_db")
-    sub.add_argument("--signal", required=True, help="gain in dB, or a complex vector")
-
-    return parser.parse_args(argv)
-
-
-def figures(args):
-    """[(name, value)] for parsed arguments."""
-    _, columns = read_wrdata(args.file)
-    scale = next(iter(columns.values()))
-    if np.iscomplexobj(scale):
-        scale = scale.real
-
-    if args.kind == "thd":
-        return [("thd_dbc", thd_dbc(scale, column(columns, args.signal), args.freq, args.periods))]
-    if args.kind == "tone":
-        return [("amplitude", tone_amplitude(scale, column(columns, args.signal), args.freq, args.periods))]
-    if args.kind == "settle":
-        signals = [column(columns, name) for name in args.signal]
-        return [("settle_time", settle_time(scale, signals, args.edge, args.tolerance, args.absolute))]
-    if args.kind == "rise":
-        return [("rise_time", rise_time_to(scale, column(columns, args.signal), args.edge, args.fraction))]
-    if args.kind == "linear":
-        lower, upper = linear_edges(scale, column(columns, args.signal), args.drop)
-        return [("linear_range", upper - lower), ("linear_low", lower), ("linear_high", upper)]
-
-    gain = column(columns, args.signal, complex_ok=True)
-    if np.iscomplexobj(gain):
-        magnitude = np.abs(gain)
-        if np.any(magnitude <= 0.0):
-            raise ValueError(f"{args.signal} has zero magnitude")
-        gain = 20.0 * np.log10(magnitude)
-    frequency, peaking = cutoff(scale, gain)
-    return [("cutoff_hz", frequency), ("peaking_db", peaking)]
-
-
-def main(argv=None):
-    args = _arguments(argv)
-    try:
-        found = figures(args)
-    except ValueError as error:
-        print(f"measure {args.kind}: {error}", file=sys.stderr)
-        return 1
-    prefix = f"{args.prefix}_" if args.prefix else ""
-    for name, value in found:
-        print(f"{prefix}{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -58,7 +58,10 @@ vpb pdb 0 pwl(0 0 10u 0 110u 1.5)
 set wr_singlescale
 set wr_vecnames
 save vpa#branch vpb#branch xdut.vbn
-tran 2u 3m 0 5u uic
+* at most 1 us a step: with 5 us steps across the enable edge the step
+* control loses the load-stack nodes of ota_in and stops (ff, bcs, 0 C)
+* or crawls for minutes (ss, bcs, 0 C), while the circuit starts in both
+tran 1u 3m 0 1u uic
 let ia = vpa#branch
 let ib = vpb#branch
 wrdata bias_start.dat ia ib

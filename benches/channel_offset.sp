@@ -9,9 +9,10 @@ xcmdec vcm 0 cap_cmim w=73u l=73u
 ven ensrc 0 {vdd}
 ren ensrc en 10k
 
-* sensor at rest, 10 kohm a side; vid steps the differential input for the gain
-vip sp vcmsrc 0
-vin sn vcmsrc 0
+* sensor at rest, 10 kohm a side; the dc steps give the gain, the ac
+* excitation the cutoff of the same sample
+vip sp vcmsrc dc 0 ac 0.5
+vin sn vcmsrc dc 0 ac 0.5 180
 rsp sp inp 10k
 rsn sn inn 10k
 
@@ -45,5 +46,11 @@ let cm_out_v = (v(outp)+v(outn))/2
 let dc_gain = (op2.vo1 - op1.vo0)/0.01
 let offset_mv = op1.vo0/dc_gain*1000
 print cm_out_v dc_gain offset_mv
+
+* cutoff of this sample, 3 dB under its own low-frequency gain
+ac dec 50 1 100k
+let gain = db(v(outp)-v(outn))
+let corner_level = gain[0]-3
+meas ac cutoff_hz when gain=$&corner_level fall=1
 .endc
 .end

@@ -1,0 +1,57 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+
+import crossings  # noqa: E402
+
+OUTPUT = """bias_start ss_bcs: vbn_peak_v=1.1976, start_a_us=46.867, start_b_us=158.45, final_na=102.02, start_us=158.45
+row bias_startup, met on the schematic: 158.448 us (at most 1000) at ss_bcs
+row bias_final_current, not measured: 1 of 1 runs gave no value: at ss_bcs
+Not a sign-off. Schematic of enable, bias, ota_in, ota, cmfb and 1 more
+"""
+
+
+def test_parse_figures_and_rows():
+    figures, rows = crossings.parse("bias_start", "ss_bcs", OUTPUT)
+    assert figures["start_us"] == pytest.approx(158.45)
+    assert figures["final_na"] == pytest.approx(102.02)
+    assert rows == {"bias_startup": "met", "bias_final_current": "not measured"}
+
+
+def test_cell_shows_figures_and_misses():
+    figures, rows = crossings.parse("bias_start", "ss_bcs", OUTPUT)
+    text = crossings.cell("bias_start", figures, rows, "")
+    assert text == "start_us 158.4, final_na 102, bias_final_current not measured"
+
+
+def test_other_corner_is_no_answer():
+    with pytest.raises(crossings.RunError):
+        crossings.parse("bias_start", "ff_wcs", OUTPUT)
+
+
+def test_garbled_figure_fails():
+    garbled = "channel_ac slow: cutoff_hz=21O.5, peaking_db=0\n"
+    with pytest.raises(crossings.RunError):
+        crossings.parse("channel_ac", "slow", garbled)
+
+
+def test_crash_is_written_as_such():
+    error = "channel_ac at slow: no line of figures"
+    assert crossings.cell("channel_ac", None, {}, error) == "no figures: " + error
+
+
+def test_table_between_markers(tmp_path):
+    doc = tmp_path / "design.rst"
+    doc.write_text(f"before\n\n{crossings.START}\nold\n{crossings.END}\n\nafter\n")
+    crossings.write(doc, ["new"])
+    assert doc.read_text() == f"before\n\n{crossings.START}\n\nnew\n\n{crossings.END}\n\nafter\n"
+
+
+def test_missing_markers_fail(tmp_path):
+    doc = tmp_path / "design.rst"
+    doc.write_text("no markers\n")
+    with pytest.raises(crossings.RunError):
+        crossings.write(doc, ["new"])

@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""Each block's shortest bench at the corner crossings, as a table in doc/design.rst.
+
+    python3 tools/crossings.py
+
+Runs `signoff sim crossings/channel.toml BENCH --corner CORNER` for every pair,
+four at a time, and copies the figures and row verdicts that signoff prints
+into the table between the markers of doc/design.rst. A run that prints no
+figures is written into the table as such, and the command then exits
+non-zero.
+"""
+
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "crossings/channel.toml"
+DOC = ROOT / "doc" / "design.rst"
+START = ".. crossings table start"
+END = ".. crossings table end"
+
+BENCHES = ("ota_dc", "channel_ac", "cmfb_loop", "bias_start", "channel_wake")
+CORNERS = ("slow", "fast_3v0", "ff_wcs", "ss_bcs", "tt_wcs_cold", "ff_bcs_cold")
+JOBS = 4
+
+# the figures each bench contributes to the table
+SHOWN = {
+    "ota_dc": ("linear_range_v",),
+    "channel_ac": ("cutoff_hz", "peaking_db"),
+    "cmfb_loop": ("pm1_deg", "pm2_deg"),
+    "bias_start": ("start_us", "final_na"),
+    "channel_wake": ("wake_ms", "final_cm_v", "final_vdiff_v"),
+}
+
+FIGURE = re.compile(r"^(?P<name>[A-Za-z_][\w.]*)=(?P<value>[-+0-9.eE]+|nan|inf)$")
+ROW = re.compile(r"^row (?P<row>\w+), (?P<verdict>[^:]+?)(?: on the [a-z ]+)?: ")
+
+
+class RunError(Exception):
+    pass
+
+
+def parse(bench, corner, text):
+    """Figures and row verdicts from the output of one signoff sim run."""
+    head = f"{bench} {corner}:"
+    lines = [line for line in text.splitlines() if line.startswith(head)]
+    if len(lines) != 1:
+        raise RunError(f"{bench} at {corner}: no line of figures")
+    figures = {}
+    body = lines[0][len(head):].strip()
+    for item in body.split(", "):
+        match = FIGURE.match(item.strip())
+        if not match:
+            raise RunError(f"{bench} at {corner}: {body[:200]}")
+        figures[match["name"]] = float(match["value"])
+    rows = {}
+    for line in text.splitlines():
+        match = ROW.match(line)
+        if match:
+            rows[match["row"]] = match["verdict"]
+    return figures, rows
+
+
+def run(bench, corner):
+    folder = ROOT / "build" / "crossings" / f"{bench}_{corner}"
+    result = subprocess.run(
+        ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)],
+        cwd=ROOT, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    try:
+        figures, rows = parse(bench, corner, text)
+    except RunError as error:
+        return bench, corner, None, {}, str(error)
+    return bench, corner, figures, rows, ""
+
+
+def cell(bench, figures, rows, error):
+    if figures is None:
+        return "no figures: " + error.replace("|", "/")
+    shown = [f"{name} {figures[name]:.4g}" for name in SHOWN[bench] if name in figures]
+    missing = [name for name in SHOWN[bench] if name not in figures]
+    shown += [f"{name} missing" for name in missing]
+    verdicts = [f"{row} {verdict}" for row, verdict in sorted(rows.items())
+                if verdict != "met" and not row.endswith("_stretch")]
+    return ", ".join(shown + verdicts)
+
+
+def table(results):
+    header = ["bench"] + list(CORNERS)
+    body = []
+    for bench in BENCHES:
+        line = [bench]
+        for corner in CORNERS:
+            figures, rows, error = results[bench, corner]
+            line.append(cell(bench, figures, rows, error))
+        body.append(line)
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    for line in [header] + body:
+        out.append("   * - " + line[0])
+        out += [f"     - {entry}" for entry in line[1:]]
+    return out
+
+
+def write(doc, lines):
+    text = doc.read_text()
+    if text.count(START) != 1 or text.count(END) != 1 or text.index(START) > text.index(END):
+        raise RunError(f"{doc}: markers missing or out of order")
+    before = text[:text.index(START) + len(START)]
+    after = text[text.index(END):]
+    doc.write_text(before + "\n\n" + "\n".join(lines) + "\n\n" + after)
+
+
+def main():
+    pairs = [(bench, corner) for bench in BENCHES for corner in CORNERS]
+    with ThreadPoolExecutor(JOBS) as pool:
+        found = list(pool.map(lambda pair: run(*pair), pairs))
+    results = {(bench, corner): (figures, rows, error)
+               for bench, corner, figures, rows, error in found}
+    write(DOC, table(results))
+    failed = [f"{bench} at {corner}: {error}" for bench, corner, figures, _, error in found
+              if figures is None]
+    for line in failed:
+        print(line, file=sys.stderr)
+    print(f"crossings: {len(pairs) - len(failed)} of {len(pairs)} runs gave figures")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,5 +1,8 @@
 ota_dc: transconductance of ota and ota_in against differential input, outputs held
-.include $ROOT/cells/channel.spice
+* bias and enable are bench devices here; where they are library cells the
+* configuration's own copies replace these
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/enable.spice
 
 * supply and bias
 vdd vdd 0 {vdd}

@@ -12,6 +12,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 
 import measure  # noqa: E402
@@ -49,11 +51,15 @@ def channel_thd(folder):
     return [("thd_dbc", measure.thd_dbc(time, measure.column(columns, "vdiff"), 50.0, 4))]
 
 
-def channel_wake(folder, edge=100e-6):
-    _, columns = measure.read_wrdata(folder / "channel_wake.dat")
+def outputs(record):
+    """Columns, time and both outputs of a transient record."""
+    _, columns = measure.read_wrdata(record)
     time = next(iter(columns.values()))
-    plus = measure.column(columns, "v(outp)")
-    minus = measure.column(columns, "v(outn)")
+    return columns, time, measure.column(columns, "v(outp)"), measure.column(columns, "v(outn)")
+
+
+def channel_wake(folder, edge=100e-6):
+    columns, time, plus, minus = outputs(folder / "channel_wake.dat")
     difference = plus - minus
     settle = measure.settle_time(time, [difference, plus, minus], edge, 0.01)
     final_cm = measure.final_value(time, (plus + minus) / 2)
@@ -83,6 +89,55 @@ def channel_tran(folder, low=50.0, high=4000.0):
     return [("gain_db", gains[0]), ("gain_4k_db", gains[1]), ("rejection_db", gains[0] - gains[1])]
 
 
+def adc_load(folder, tone=50.0, periods=2):
+    """Gain from the adc's held samples, each taken midway between the opening
+    of the track switches and the closing of the reset switches."""
+    _, columns = measure.read_wrdata(folder / "adc_load.dat")
+    time = next(iter(columns.values()))
+    track = measure.column(columns, "v(trk)")
+    reset = measure.column(columns, "v(rst)")
+    swing = float(max(track) - min(track))
+    if swing <= 0.0:
+        raise ValueError("the track clock never switches")
+    level = float(min(track)) + swing / 2
+
+    opens = measure.crossings(time, track, level, rising=False)
+    resets = measure.crossings(time, reset, level, rising=True)
+    following = np.searchsorted(resets, opens)
+    held = following < resets.size
+    if not np.any(held):
+        raise ValueError("no track phase is followed by a reset")
+    closes = resets[following[held]]
+    if np.any(closes >= np.append(opens[1:], np.inf)[held]):
+        raise ValueError("a track phase is not followed by its reset")
+    instants = (opens[held] + closes) / 2
+
+    gains = {}
+    for name in ("vhold", "vin"):
+        samples = np.interp(instants, time, measure.column(columns, name))
+        gains[name] = measure.fitted_tone(instants, samples, tone, periods)
+    if gains["vin"] <= 0.0 or gains["vhold"] <= 0.0:
+        raise ValueError(f"no tone at {tone:g} Hz")
+    common = (measure.column(columns, "v(outp)") + measure.column(columns, "v(outn)")) / 2
+    return [
+        ("gain_db", 20.0 * math.log10(gains["vhold"] / gains["vin"])),
+        ("final_cm_v", measure.final_value(time, common)),
+    ]
+
+
+def overload(folder, release=30e-3):
+    _, time, plus, minus = outputs(folder / "overload.dat")
+    difference = plus - minus
+
+    # a band of 1 mV; the 0.1% term only matters above 1 V
+    recovery = measure.settle_time(time, [difference], release, tolerance=1e-3, absolute=1e-3)
+    return [
+        ("recovery_ms", recovery * 1e3),
+        ("final_cm_v", measure.final_value(time, (plus + minus) / 2)),
+        ("final_vdiff_v", measure.final_value(time, difference)),
+    ]
+
+
 def bias_start(folder, starts=(("a", 100e-6), ("b", 10e-6))):
     """Start-up of the tail-current copy in both cases, from the enable edge
     (a) and from the start of the supply ramp (b); the later one counts."""
@@ -102,6 +157,8 @@ BENCHES = {
     "channel_thd": channel_thd,
     "channel_wake": channel_wake,
     "channel_tran": channel_tran,
+    "adc_load": adc_load,
+    "overload": overload,
     "bias_start": bias_start,
 }
 

@@ -29,7 +29,7 @@ vgn gn xdut.vbn 0
 vg1 g1 xdut.vcmfb1 0
 vg2 g2 xdut.vcmfb2 0
 
-* tail of ota 2 and of ota 1, into their source nodes
+* tail of ota 2 and of ota 1 (ota_in, 1.15 times as wide), into their source nodes
 et2 dt2 0 xdut.xota2.sa 0 1
 vt2 dt2 st2 0
 xt2a vdd gt t2_1 vdd sg13_hv_pmos w=4u l=10u ng=1
@@ -41,13 +41,13 @@ xt2f t2_5 gt t2_6 vdd sg13_hv_pmos w=4u l=10u ng=1
 xt2g t2_6 gt st2 vdd sg13_hv_pmos w=4u l=10u ng=1
 et1 dt1 0 xdut.xota1.sa 0 1
 vt1 dt1 st1 0
-xt1a vdd gt t1_1 vdd sg13_hv_pmos w=4u l=10u ng=1
-xt1b t1_1 gt t1_2 vdd sg13_hv_pmos w=4u l=10u ng=1
-xt1c t1_2 gt t1_3 vdd sg13_hv_pmos w=4u l=10u ng=1
-xt1d t1_3 gt t1_4 vdd sg13_hv_pmos w=4u l=10u ng=1
-xt1e t1_4 gt t1_5 vdd sg13_hv_pmos w=4u l=10u ng=1
-xt1f t1_5 gt t1_6 vdd sg13_hv_pmos w=4u l=10u ng=1
-xt1g t1_6 gt st1 vdd sg13_hv_pmos w=4u l=10u ng=1
+xt1a vdd gt t1_1 vdd sg13_hv_pmos w=4.6u l=10u ng=1
+xt1b t1_1 gt t1_2 vdd sg13_hv_pmos w=4.6u l=10u ng=1
+xt1c t1_2 gt t1_3 vdd sg13_hv_pmos w=4.6u l=10u ng=1
+xt1d t1_3 gt t1_4 vdd sg13_hv_pmos w=4.6u l=10u ng=1
+xt1e t1_4 gt t1_5 vdd sg13_hv_pmos w=4.6u l=10u ng=1
+xt1f t1_5 gt t1_6 vdd sg13_hv_pmos w=4.6u l=10u ng=1
+xt1g t1_6 gt st1 vdd sg13_hv_pmos w=4.6u l=10u ng=1
 
 * fixed load on outp, trim loads on node 1 and on outp
 el2 dl2 0 outp 0 1

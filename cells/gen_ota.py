@@ -2,8 +2,8 @@
 """Writes cells/ota.spice and cells/ota_in.spice.
 
 ota_in is ota with a shorter degeneration and wider tails and loads. The
-layout script reads the same sizes, so run `make cells` after changing one
-here; the outputs are committed.
+layout script (layout/ota.py) reads the same sizes, so run `make cells layout`
+after changing one here. The netlists are committed, the GDS is not.
 """
 
 import sys
@@ -11,8 +11,8 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 
-# input pair, one device per well
-PAIR_W = "8u"
+# input pair, each side in two halves of its own well
+PAIR_W = "4u"
 PAIR_L = "5u"
 
 # stacks, units kept at the fitted 10 um
@@ -21,47 +21,69 @@ TAIL_UNITS = 7
 LOAD_L = "10u"
 LOAD_UNITS = 12
 
-# per cell: tail and load widths, degeneration lengths a side at w = 0.5 um
+# degeneration, each resistor two serpentine units in series
+RES_W = "0.5u"
+RES_UNITS = 2
+RHIGH_B = 15
+RPPD_B = 31
+
+# per cell: tail and load widths, segment lengths of the degeneration units.
+# a unit is written as the PCell draws it, segment l and bends b. the kit's
+# model adds 0.68 um (rhigh) or 0.73 um (rppd) a bend, so two units make
+# 667 and 1278 um a side in ota and 536 and 1027 um in ota_in
 SIZES = {
     "ota": {
         "tail_w": "4u", "load_fixed_w": "2u", "load_trim_w": "0.5u",
-        "rhigh_l": "667u", "rppd_l": "1278u",
+        "rhigh_l": "20.21u", "rppd_l": "19.26u",
     },
     "ota_in": {
         "tail_w": "4.6u", "load_fixed_w": "2.3u", "load_trim_w": "0.575u",
-        "rhigh_l": "536u", "rppd_l": "1027u",
+        "rhigh_l": "16.12u", "rppd_l": "15.34u",
     },
 }
 
 # reasons printed beside the first device of each group
 REASONS = {
-    "pair": "40 um2 for 1 mV of pair offset, moderate inversion keeps vsg in its window",
+    "pair": "two halves make 40 um2 a side for 1 mV of pair offset, moderate inversion keeps vsg in its window",
     "ota": {
         "tail": "7 x 40 um2 at gm/id near 6 for 1.8 mV, 100 nA",
         "load_fixed": "80 nA from vbn, 12 units for gm/id near 6",
         "load_trim": "20 nA from vcmfb, a fifth of the load keeps the cmfb line light",
-        "degeneration": "2.16 Mohm rhigh and 0.70 Mohm rppd, G near 162 nS",
+        "degeneration": "2.16 Mohm rhigh and 0.65 Mohm rppd, G near 162 nS",
     },
     "ota_in": {
         "tail": "1.15 x the ota tail, 115 nA, so I R holds the range at cold with bcs passives",
         "load_fixed": "1.15 x the ota load, 92 nA from vbn",
         "load_trim": "1.15 x the ota trim, 23 nA from vcmfb",
-        "degeneration": "1.74 Mohm rhigh and 0.57 Mohm rppd, G1 near 1.22 G for unity gain",
+        "degeneration": "1.74 Mohm rhigh and 0.52 Mohm rppd, G1 near 1.22 G for unity gain",
     },
 }
 
 
+def nodes_between(prefix, top, bottom, units):
+    return [top] + [f"{prefix}_{k}" for k in range(1, units)] + [bottom]
+
+
+def with_reason(lines, reason):
+    if reason:
+        lines[0] += f" ; {reason}"
+    return lines
+
+
 def stack(prefix, model, top, gate, bottom, bulk, width, length, units, reason=""):
     """Series stack of separate unit instances, top to bottom."""
-    lines = []
-    nodes = [top] + [f"{prefix}_{k}" for k in range(1, units)] + [bottom]
-    for k in range(units):
-        line = (f"x{prefix}{k + 1} {nodes[k]} {gate} {nodes[k + 1]} {bulk} "
-                f"{model} w={width} l={length} ng=1")
-        if k == 0 and reason:
-            line += f" ; {reason}"
-        lines.append(line)
-    return lines
+    nodes = nodes_between(prefix, top, bottom, units)
+    lines = [f"x{prefix}{k + 1} {nodes[k]} {gate} {nodes[k + 1]} {bulk} {model} w={width} l={length} ng=1"
+             for k in range(units)]
+    return with_reason(lines, reason)
+
+
+def series(prefix, model, top, bottom, length, bends, reason=""):
+    """Series chain of resistor units, named by letter."""
+    nodes = nodes_between(prefix, top, bottom, RES_UNITS)
+    lines = [f"x{prefix}{'abcdefgh'[k]} {nodes[k]} {nodes[k + 1]} vss {model} w={RES_W} l={length} b={bends}"
+             for k in range(RES_UNITS)]
+    return with_reason(lines, reason)
 
 
 def cell(name):
@@ -71,15 +93,18 @@ def cell(name):
 
     out.append("")
     out.append("* input pair, each well tied to the other source")
-    out.append(f"xm1a outn inp sa sb sg13_hv_pmos w={PAIR_W} l={PAIR_L} ng=1 ; {REASONS['pair']}")
-    out.append(f"xm1b outp inn sb sa sg13_hv_pmos w={PAIR_W} l={PAIR_L} ng=1 ; matches xm1a")
+    out.append(f"xm1a1 outn inp sa sb sg13_hv_pmos w={PAIR_W} l={PAIR_L} ng=1 ; {REASONS['pair']}")
+    out.append(f"xm1a2 outn inp sa sb sg13_hv_pmos w={PAIR_W} l={PAIR_L} ng=1")
+    out.append(f"xm1b1 outp inn sb sa sg13_hv_pmos w={PAIR_W} l={PAIR_L} ng=1 ; matches xm1a")
+    out.append(f"xm1b2 outp inn sb sa sg13_hv_pmos w={PAIR_W} l={PAIR_L} ng=1")
 
     out.append("")
     out.append("* degeneration, rhigh with an rppd section a side")
-    out.append(f"xra1 sa ra vss rhigh w=0.5u l={size['rhigh_l']} ; {reason['degeneration']}")
-    out.append(f"xra2 ra mid vss rppd w=0.5u l={size['rppd_l']} ; a quarter of R, its +170 ppm/K offsets rhigh")
-    out.append(f"xrb2 mid rb vss rppd w=0.5u l={size['rppd_l']}")
-    out.append(f"xrb1 rb sb vss rhigh w=0.5u l={size['rhigh_l']}")
+    out += series("ra1", "rhigh", "sa", "ra", size["rhigh_l"], RHIGH_B, reason["degeneration"])
+    out += series("ra2", "rppd", "ra", "mid", size["rppd_l"], RPPD_B,
+                  "a quarter of R, its +170 ppm/K offsets rhigh")
+    out += series("rb2", "rppd", "rb", "mid", size["rppd_l"], RPPD_B)
+    out += series("rb1", "rhigh", "sb", "rb", size["rhigh_l"], RHIGH_B)
 
     out.append("")
     out.append("* tails")

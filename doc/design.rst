@@ -3,14 +3,16 @@ Channel design
 
 figgmclowpass is a fully differential second-order gm-C low-pass channel on
 IHP SG13G2. Four body-degenerated OTAs and two cap_cmim integrators form a
-two-integrator biquad with a Butterworth response near 285 Hz. Each integrator
+two-integrator biquad with a Butterworth response near 292 Hz. Each integrator
 node has its own common-mode feedback, a beta-multiplier bias feeds every tail
 and load, and the enable input powers the channel down with every integrator
 node grounded. Every device is sg13_hv and every passive is the kit's.
 
 The netlists are in ``cells/``. ``ota.spice`` and ``ota_in.spice`` are typed
 out by ``cells/gen_ota.py`` (``make cells``), and every other cell is
-hand-written.
+hand-written. ota and ota_in are drawn by ``layout/ota.py`` (``make layout``)
+from the sizes of the same generator, and every channel bench simulates their
+extracted netlists.
 
 Transfer function
 -----------------
@@ -27,18 +29,20 @@ where C1 and C2 are the differential node capacitances, G_Q1 is OTA Q plus the
 CMFB 1 sense resistors and G_L2 is the CMFB 2 sense resistors plus the output
 conductances. A sense resistor Rs counts as 1/Rs.
 
-.. list-table:: First-cut values
+.. list-table:: Values as built
    :header-rows: 1
 
    * - quantity
      - value
      - how it is made
    * - C1
-     - 42.1 pF
-     - six 6.3 pF cmim units floating, 8 pF a side grounded
+     - 40.3 pF
+     - six 6.07 pF cmim units floating (63.6 um square), 7.67 pF a side
+       grounded (71.5 um)
    * - C2
-     - 59.2 pF
-     - eight 7.1 pF units floating, 2 pF a side grounded, the ADC's 2 pF a side
+     - 56.7 pF
+     - eight 6.83 pF units floating (67.5 um), 1.91 pF a side grounded
+       (35.7 um), the ADC's 2 pF a side
    * - Rs
      - 33 Mohm, 1/Rs = 30 nS
      - rhigh, 10190 um at w = 0.5 um
@@ -46,11 +50,18 @@ conductances. A sense resistor Rs counts as 1/Rs.
      - 162 nS at tt
      - OTA 2, OTA 3 and OTA Q
    * - G1 (ota_in)
-     - 199 nS at tt
-     - the same OTA with a shorter degeneration
+     - 200 nS at tt
+     - the same OTA with a shorter degeneration and 15% more current
    * - f0
-     - 285 Hz
+     - 298 Hz
      - sqrt(G2 G3 + G_Q1 G_L2) / (4 pi sqrt(C1 C2))
+
+The cutoff is centred on the geometric centre of its spread over the corners
+and crossings, sqrt(200 x 450) = 300 Hz less the spread's own skew: channel_ac
+gives 292.1 Hz at tt on the schematic and 291.5 Hz with the extracted OTAs
+(signoff run), 210.5 Hz at slow and 428.9 Hz at fast, so each end keeps at
+least 4.7%. The cmim units were made 2% smaller together for this; ratios of
+like units set the shape and the gain, so neither moved.
 
 The sense resistors load both nodes by about 0.19 G, so C2/C1 is 1.4 for a flat
 response, and G1 is made 1.22 G so that the DC gain G1 G2 / (G2 G3 + G_Q1 G_L2)
@@ -69,7 +80,9 @@ pair M1a and M1b sits in two wells, each well tied to the source of the other
 device. Each source has its own tail M3 of 100 nA, and the degeneration R a side
 lies between the two sources, so no DC current flows in it. Each drain is loaded
 by an NMOS stack M2 of 80 nA on vbn and a trim stack of 20 nA on the node's
-vcmfb line.
+vcmfb line. ota_in runs 15% more current in the tail and both loads (115, 92
+and 23 nA), so that the product of tail current and degeneration, which sets
+its linear range, holds at 0 C with bcs passives.
 
 From the ACM small-signal relations (thesis, section 3.4, equations 3.28 to
 3.33) the transconductance is
@@ -89,23 +102,24 @@ follows the inversion level of M1. The table gives the kit's figures from
      - ota
      - ota_in
    * - R a side (rhigh + rppd)
-     - 2.16 + 0.70 Mohm
-     - 1.72 + 0.56 Mohm
+     - 2.16 + 0.65 Mohm
+     - 1.74 + 0.52 Mohm
    * - n of the hv PMOS
      - 1.525
      - 1.525
-   * - gm1 (gm/ID 17.9 at 100 nA)
-     - 1.79 uS
-     - 1.79 uS
+   * - gm1 (gm/ID 17.9)
+     - 1.79 uS at 100 nA
+     - 2.06 uS at 115 nA
    * - G from the equation
-     - 156 nS
-     - 191 nS
+     - 158 nS
+     - 195 nS
    * - G measured by ota_dc
      - 162 nS
-     - 199 nS
+     - 200 nS
 
-The equation lands 4% under the simulated G, which is within the spread of n
-between the single units and the stacks of the tables.
+The equation lands 2.5% under the simulated G, which is within the spread of n
+between the single units and the stacks of the tables. The gm1 of ota_in
+takes the gm/ID of 100 nA at 115 nA, which slightly overstates it.
 
 The rppd section carries a quarter of R. rhigh moves by -2300 ppm/K and spreads
 from 1020 to 1700 ohm a square, while rppd moves by +170 ppm/K and spreads by
@@ -175,7 +189,7 @@ Stacks at every corner
 and one load stack sit on the channel's own bias lines with their drains held at
 the channel's own drain voltages, and a 1 mV gate step gives gm/ID.
 
-.. list-table:: Stacks in the channel (stacks bench by signoff sim, schematic)
+.. list-table:: Stacks in the channel (stacks bench by make stacks, extracted OTAs)
    :header-rows: 1
 
    * - figure
@@ -185,19 +199,19 @@ the channel's own drain voltages, and a 1 mV gate step gives gm/ID.
    * - tail current, ota (nA)
      - 99.6
      - 82.4
-     - 127.2
+     - 127.3
    * - tail current, ota_in (nA)
-     - 99.6
-     - 82.4
-     - 127.2
-   * - fixed load current (nA)
+     - 114.2
+     - 94.5
+     - 146.0
+   * - fixed load current, ota (nA)
      - 79.8
      - 66.0
-     - 102.0
+     - 102.1
    * - trim load current, node 1 (nA)
-     - 19.8
-     - 16.4
-     - 25.2
+     - 19.3
+     - 15.9
+     - 24.7
    * - trim load current, node 2 (nA)
      - 19.6
      - 16.3
@@ -215,21 +229,24 @@ the channel's own drain voltages, and a 1 mV gate step gives gm/ID.
      - 6.55
      - 5.05
    * - gm/ID of the trim load, node 1 (1/V)
-     - 5.80
-     - 6.42
-     - 4.96
+     - 5.86
+     - 6.49
+     - 5.00
    * - gm/ID of the trim load, node 2 (1/V)
      - 5.82
      - 6.43
      - 4.98
    * - VSG of M1 in ota 2 (V)
      - 0.669
-     - 0.744
+     - 0.743
      - 0.577
    * - VSG of M1 in ota 1 (V)
-     - 0.669
-     - 0.744
-     - 0.577
+     - 0.676
+     - 0.750
+     - 0.586
+
+The load and trim replicas are units of ota. The trim stacks run under their
+20 nA because each CMFB sets its own node's trim.
 
 Offset budget
 -------------
@@ -273,12 +290,11 @@ its whole area.
 
 The channel then has 1.81 x 2.63 = 4.8 mV, against the specification's 10 mV.
 The load area is 300 um2 rather than the 350 um2 of the first plan, which
-costs 0.2 mV. The channel_offset bench gives 5.72 mV over 30 samples (signoff
-run, tt, schematic). Before the start-up device of the bias block became four
-units, the same bench drew 4.42 mV. The start-up is off at the operating point,
-and the added devices shift the mismatch draw of every device after them, so
-the two figures are two draws of one spread, and a sigma from 30 samples is
-uncertain by about 13%.
+costs 0.2 mV. The channel_offset bench gives 4.47 mV over 30 samples on the
+schematic (signoff sim, tt) and 4.88 mV with the extracted OTAs (signoff run,
+tt). The extracted netlist names and orders its devices differently, so the
+same seeds give other draws, and a sigma from 30 samples is uncertain by about
+13%. Over 200 samples the sigma is 4.87 mV (below).
 
 Common-mode feedback
 --------------------
@@ -315,6 +331,218 @@ resistor runs (the sense resistors, the degeneration and the bias rppd) are
 serpentines whose distributed capacitance is in the kit's rhigh and rppd models
 through their body terminal, so they take no further load.
 
+ADC load and overload
+---------------------
+
+The SAR ADC samples outp and outn at up to 4 kS/s onto 2 pF a side, tracks
+for half of each period and returns its capacitors to vcm between
+conversions. Seen from node 2 that is a switched conductance of about 8 nS a
+side, which draws no common-mode charge and lowers the DC gain by about
+0.4 dB. benches/adc_load.sp switches the 2 pF with sg13_hv transmission gates
+driven by a 4 kS/s clock with 20 ns edges, and takes the gain of a 0.4 Vpp
+50 Hz tone from the held samples. The gain is -0.41, -0.48 and -0.49 dB at
+tt, slow and fast, and the output common mode ends at 1.482, 1.482 and
+1.481 V (signoff sim, extracted OTAs).
+
+In overload, benches/overload.sp drives inp to vdd and inn to ground through
+10 kohm a side for 20 ms after wake-up, which forward biases a source-to-well
+junction of M1, then releases both inputs to 0.1 V differential. The
+differential output is back within 1 mV of its final value 5.72, 8.05 and
+3.72 ms after the release at tt, slow and fast, under the 10 ms allowed for a
+wake-up, with the common mode at 1.478, 1.477 and 1.479 V (signoff sim,
+extracted OTAs).
+
+Layout of the OTA core
+----------------------
+
+``layout/ota.py`` draws ota and ota_in with the kit's PCells into
+``build/layout/`` (``make layout``), taking every size from
+``cells/gen_ota.py``, so one edit of the generator moves both views. It
+places units in rows and joins them with straight wires; the rows, from the
+bottom:
+
+- the trim load row and the fixed load row, sg13_hv_nmos units of 10 um, the
+  units of sides a and b in the order a b b a repeated so both stacks share
+  one centroid, every second unit turned over so the series chain runs
+  without crossings, and a dummy at each end with its own poly and its gate
+  on vss;
+- the rppd row of the degeneration, its four serpentine units in the order
+  b a a b, and the rhigh row in the order a b b a, so that both sides of R
+  are interleaved;
+- the pair row: four n-wells in the order a b b a, each holding one half of
+  M1a or M1b, each well of M1a tied to M1b's source and each of M1b to
+  M1a's, as in the schematic;
+- the tail row, sg13_hv_pmos units in one n-well, interleaved as the loads,
+  with dummies on vdd and n-well ties above every second gap.
+
+A p+ substrate tie strip runs under every row, and two strips up the sides
+close each strip into a guard ring. The nets run on Metal2 lines at the left
+of the rows; the ports are Metal3 lines, each labelled with its net in the top
+cell. Each degeneration resistor is two serpentine units in series (rhigh 15
+bends, rppd 31), whose segment lengths take in the 0.68 um (rhigh) and
+0.73 um (rppd) that the kit's model adds a bend, so the drawn R is the
+schematic's.
+
+.. list-table:: Drawn cores (``make layout`` and signoff run signoff/ota.toml)
+   :header-rows: 1
+
+   * - cell
+     - size
+     - area
+     - extracted wiring capacitance
+   * - ota
+     - 108.7 x 158.9 um
+     - 17269 um2
+     - 638 fF
+   * - ota_in
+     - 108.7 x 150.9 um
+     - 16398 um2
+     - 613 fF
+
+.. image:: ota_layout.png
+   :width: 45%
+
+.. image:: ota_in_layout.png
+   :width: 45%
+
+The two pictures are generated by ``layout/ota.py`` from the GDS it writes;
+the left is ota, the right ota_in.
+
+``signoff run signoff/ota.toml`` runs the kit's DRC (zero errors on both
+cells), LVS against ``cells/ota.spice`` and ``cells/ota_in.spice`` (match),
+and a capacitance-only extraction, and judges the linear range of the
+extracted cells at 0 and 70 C at every corner. The channel configuration
+names the same layouts, so every channel bench simulates the extracted OTAs.
+
+The script also measures two rules of the kit itself with
+``layout/rule_check.py``: LU.b, every part of an N+ area outside a well within
+20 um of a substrate tie, and the wide-line spacing of Metal1, Metal2 to
+Metal5 and TopMetal2. ``make layout`` prints the count of each and fails on
+any finding; both cores give zero on every rule. On small drawn cases the kit's
+DRC deck misses the wide-line spacing where both lines are wide, which the own
+check finds (doc/failures.rst).
+
+Corners and crossings
+---------------------
+
+Sign-off judges tt, slow (ss, wcs passives, 3.0 V, 0 C) and fast (ff, bcs
+passives, 3.6 V, 70 C). ``make crossings`` runs each block's shortest bench
+once at the slow corner and at the crossings the specification's ranges
+allow, from ``crossings/channel.toml``, which outside sign-off adds those
+corners to the channel configuration:
+
+- fast_3v0: ff, bcs passives, 70 C, 3.0 V;
+- ff_wcs: ff transistors with wcs passives, 70 C, 3.6 V;
+- ss_bcs: ss transistors with bcs passives, 0 C, 3.0 V;
+- tt_wcs_cold: tt transistors with wcs passives, 0 C, 3.0 V;
+- ff_bcs_cold: ff transistors with bcs passives, 0 C, 3.6 V.
+
+The table between the markers below is generated by ``tools/crossings.py``
+from the figures signoff sim printed; a row that misses its limit is named in
+its cell, and a run that gives no figures is written in as such. The OTAs are
+the extracted cores, every other cell the schematic. Every run gave its
+figures and no row missed: the cutoff keeps 5.2% to its floor (210.5 Hz at
+slow) and 4.7% to its ceiling (428.7 Hz at fast_3v0), and the lowest linear
+range is 1.059 V at ff_bcs_cold.
+
+.. crossings table start
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - slow
+     - fast_3v0
+     - ff_wcs
+     - ss_bcs
+     - tt_wcs_cold
+     - ff_bcs_cold
+   * - ota_dc
+     - linear_range_v 1.336
+     - linear_range_v 1.12
+     - linear_range_v 1.275
+     - linear_range_v 1.112
+     - linear_range_v 1.302
+     - linear_range_v 1.059
+   * - channel_ac
+     - cutoff_hz 210.5, peaking_db 0.00044
+     - cutoff_hz 428.7, peaking_db 0
+     - cutoff_hz 235, peaking_db 0
+     - cutoff_hz 388.4, peaking_db 0
+     - cutoff_hz 213.4, peaking_db 0.0008087
+     - cutoff_hz 399.8, peaking_db 0
+   * - cmfb_loop
+     - pm1_deg 71.78, pm2_deg 81.06
+     - pm1_deg 64.11, pm2_deg 78.69
+     - pm1_deg 70.84, pm2_deg 80.88
+     - pm1_deg 65.47, pm2_deg 78.96
+     - pm1_deg 71.71, pm2_deg 81.04
+     - pm1_deg 65.31, pm2_deg 78.91
+   * - bias_start
+     - start_us 161, final_na 82.63
+     - start_us 161.2, final_na 126.8
+     - start_us 142.5, final_na 103.4
+     - start_us 161.7, final_na 102
+     - start_us 155.9, final_na 81.78
+     - start_us 135, final_na 100.4
+   * - channel_wake
+     - wake_ms 5.155, final_cm_v 1.477, final_vdiff_v 0.4066
+     - wake_ms 2.564, final_cm_v 1.476, final_vdiff_v 0.391
+     - wake_ms 4.612, final_cm_v 1.474, final_vdiff_v 0.4017
+     - wake_ms 2.82, final_cm_v 1.481, final_vdiff_v 0.3972
+     - wake_ms 5.104, final_cm_v 1.478, final_vdiff_v 0.4077
+     - wake_ms 2.752, final_cm_v 1.486, final_vdiff_v 0.3995
+
+.. crossings table end
+
+Mismatch over 200 samples
+-------------------------
+
+The offset row of sign-off takes 30 mismatch samples at tt. ``make mismatch``
+runs the same bench, channel_offset, with 200 fixed-seed samples at tt
+(signoff sim, extracted OTAs) and ``tools/mismatch.py`` writes the table
+below from the figures of each sample: the output offset referred to the
+input, the cutoff and the output common mode. The 95% interval of the sigma
+is from the chi-squared distribution with 199 degrees of freedom.
+
+.. mismatch table start
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - mean
+     - sigma
+     - sigma, 95% interval
+     - lowest
+     - highest
+   * - offset (mV)
+     - -0.4839
+     - 4.874
+     - 4.439 to 5.405
+     - -11.65
+     - 11.12
+   * - cutoff (Hz)
+     - 290.6
+     - 0.5692
+     - 0.5184 to 0.6312
+     - 289.1
+     - 292.2
+   * - output common mode (V)
+     - 1.479
+     - 0.008193
+     - 0.007461 to 0.009085
+     - 1.456
+     - 1.506
+
+.. mismatch table end
+
+Over the 200 samples the offset sigma is 4.87 mV, with its 95% interval of
+4.44 to 5.41 mV well under the 10 mV row, and the largest offset of a sample
+is 11.7 mV. Mismatch moves the cutoff by a sigma of only 0.57 Hz, since G and
+C are set by like devices on each side, and the output common mode by a sigma
+of 8.2 mV, with every sample between 1.456 and 1.506 V.
+
 Simulation settings
 -------------------
 
@@ -325,7 +553,7 @@ state and 1 Tohm from each node to ground (``rshunt=1e12``, at most 3.6 pA a
 node), without which the slow corner at 0 C has no operating point.
 
 The benches that start from power-down (channel_wake, channel_tran,
-channel_thd, channel_supply, bias_start) start the inner nodes of the PMOS
+channel_thd, channel_supply, bias_start, adc_load, overload) start the inner nodes of the PMOS
 tail stacks at vdd with ``.ic``, where the junction leakage into their wells
 holds them on silicon, and put 100 fF from each node to ground
 (``cshunt=1e-13``). Without both, those nodes snap up from ground at the enable
@@ -338,3 +566,13 @@ same distortion at tt and slow.
 
 channel_pd sets ``gmin=1e-15``, because the default 1 pS across every junction
 draws 1.8 nA from the supply at tt, far above the devices' own leakage.
+
+bias_start holds the time step to at most 1 us. With a free step it stopped
+with "timestep too small" at ff, bcs, 0 C and 3.6 V, and crawled for tens of
+minutes at ss, bcs, 0 C and 3.0 V, while the same cells finish at both with
+the step held (doc/failures.rst).
+
+adc_load starts the ADC clock 0.9 ms after the enable edge. With the clock
+running from power-down, its first edges held the step control at fast for
+minutes within the first 20 us, while from 1 ms on each period costs a few
+seconds.

@@ -116,3 +116,73 @@ benches, cmfb_loop's enable transient stopped with "timestep too small" on vcm
 36.6 us into the run at all three corners, so neither phase-margin row had a
 value (signoff run, schematic). The deck now sets ``reltol=1e-4`` itself and
 gives 70.3, 73.1 and 66.1 degrees for loop 1 at tt, slow and fast, as before.
+
+Linear range of ota_in at cold with bcs passives
+------------------------------------------------
+
+ota_in gave a linear range of 0.919 V with ff transistors, bcs passives, 0 C
+and 3.6 V, and 0.995 V at the fast corner, against the 1.0 V stretch goal
+(ota_dc, signoff sim, schematic, first cut). The span follows the product of
+the tail current and the degeneration. The tail is PTAT from the rppd resistor
+of the bias, while the degeneration is three quarters rhigh, so at 0 C with
+low-resistance passives the current falls with T while R stays at its bcs
+value. ota_in now has 115 nA tails and 92 + 23 nA loads, 15% above ota, with
+its degeneration 1% longer (1.74 Mohm of rhigh and 0.52 Mohm of rppd a side)
+so that G1 holds. The bias stays rppd, since a bias resistor of the
+degeneration's mix moves the loss to the temperature ends and widens the
+cutoff spread. ota_dc then gives 1.058 V at that crossing and 1.124 V at fast
+on the extracted cells (crossings, signoff run signoff/ota.toml).
+
+Start-up bench stops at fast and cold
+-------------------------------------
+
+bias_start with ff transistors, bcs passives, 0 C and 3.6 V stopped with
+"timestep too small" 27 us after the enable edge on an inner node of a load
+stack of OTA 1 (xdut.xota1.m2af_4), and with ss transistors, bcs passives,
+0 C and 3.0 V it ran 25 minutes without a result (signoff sim, schematic,
+first cut). The same cells with the time step held to at most 1 us finished
+at both crossings, starting in 130.9 us with 100.4 nA and in 156.3 us with
+102.0 nA, and with ``reltol=1e-4`` the first crossing finished too (128.4 us),
+so the simulator's step control was at fault, not the circuit. The deck now runs ``tran 1u 3m 0 1u``,
+which also brings the slow corner from about 30 s to about 60 s on one
+thread.
+
+Layout: dummies counted as devices by LVS
+-----------------------------------------
+
+The first drawing ran one poly bar across the dummies and the units of each
+stack, so the extracted netlist joined the dummies to the stack and LVS
+did not match the schematic (signoff run signoff/ota.toml). Each dummy now has its own poly, contacted outside the row
+and tied to the rail of the row.
+
+Layout: n-well ties of the tail row
+-----------------------------------
+
+The kit's DRC flagged LU.a in the tail row: parts of the P+ active of the
+seven-unit stacks lay more than 20 um from an n-well tie (signoff run
+signoff/ota.toml). n-well ties now sit above every second gap of the row and
+at its end.
+
+Layout: guard-ring corners and small landings
+---------------------------------------------
+
+The substrate ring drawn as four overlapping strips broke CntB, Cnt.b and M1.c1
+at its corners, and the via landings of the port lines were under the minimum
+areas of Metal2 and Metal3 (M2.d, M3.d). The ring is now segmented side strips
+with a 0.45 um gap at each corner for pSD.b, and each landing is 0.39 um wide.
+On ota_in, whose rows are shorter, via centres fell off the grid (V1.a); the
+script snaps each centre to the grid before drawing. The resistor rows first
+overlapped because their pitch was taken from the drawn bar rather than the
+placed cell's bounding box. All from the kit's DRC through signoff run
+signoff/ota.toml.
+
+Kit DRC deck: wide-line spacing between two wide lines
+------------------------------------------------------
+
+The small drawn cases of the rule check show that the kit's DRC deck
+(run_drc.py, maximal) does not flag the wide-line spacing rules when both
+lines are wide: two wide lines at 0.21 um on Metal1 (M1.e), 0.23 um on Metal2
+(M2.e), 0.59 um on Metal2 (M2.f) and 4.9 um on TopMetal2 (TM2.bR) pass it,
+while the project's own check in ``layout/rule_check.py`` finds each. The deck
+is the kit's and is left as it is. The drawn cores show no finding of either
+check, and ``layout/ota.py`` fails on any finding of its own check.

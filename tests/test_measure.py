@@ -67,6 +67,34 @@ def test_tone_amplitude():
     assert measure.tone_amplitude(t, v, 2 * FREQ, 10) == pytest.approx(0.2, rel=1e-4)
 
 
+def test_fitted_tone_on_sparse_samples():
+    # 80 samples a period, as an adc at 4 kS/s sees 50 Hz
+    t = 1.3e-3 + np.arange(200) / 4000.0
+    v = 1.5 + 0.37 * np.sin(2 * math.pi * FREQ * t + 0.4) + 0.05 * np.sin(2 * math.pi * 3 * FREQ * t)
+    assert measure.fitted_tone(t, v, FREQ, 2) == pytest.approx(0.37, rel=1e-9)
+    assert measure.fitted_tone(t, v, 3 * FREQ, 6) == pytest.approx(0.05, rel=1e-9)
+
+
+def test_fitted_tone_uses_last_periods_only():
+    t = uneven_time(5 / FREQ, 300)
+    v = np.where(t < 2.5 / FREQ, 0.9, 0.2) * np.sin(2 * math.pi * FREQ * t)
+    assert measure.fitted_tone(t, v, FREQ, 2) == pytest.approx(0.2, rel=1e-9)
+    assert measure.fitted_tone(t, v, FREQ, 4) > 0.3
+
+
+def test_fitted_tone_rejects_bad_requests():
+    t = np.arange(200) / 4000.0
+    v = np.sin(2 * math.pi * FREQ * t)
+    with pytest.raises(ValueError):
+        measure.fitted_tone(t, v, FREQ, 3)
+    with pytest.raises(ValueError):
+        measure.fitted_tone(t, v, FREQ, 0)
+    with pytest.raises(ValueError):
+        measure.fitted_tone(t[::40], v[::40], FREQ, 2)
+    with pytest.raises(ValueError):
+        measure.fitted_tone(t, v, 0.0, 1)
+
+
 def test_thd_rejects_short_record():
     t = uneven_time(3.9 / FREQ, 4000)
     with pytest.raises(ValueError):
@@ -148,6 +176,25 @@ def test_rise_time_counts_from_edge():
     v = step(t, TAU)
     late = measure.rise_time_to(t, v, EDGE + TAU, 0.9)
     assert late == pytest.approx(TAU * math.log(10) - TAU, rel=1e-3)
+
+
+def test_crossings_both_ways():
+    t = np.linspace(0.0, 1.0, 1001)
+    v = np.sin(2 * math.pi * 3 * t + 0.1)
+    up = measure.crossings(t, v, 0.5, rising=True)
+    down = measure.crossings(t, v, 0.5, rising=False)
+    first = (math.asin(0.5) - 0.1) / (2 * math.pi * 3)
+    second = (math.pi - math.asin(0.5) - 0.1) / (2 * math.pi * 3)
+    assert up == pytest.approx(first + np.arange(3) / 3, abs=1e-5)
+    assert down == pytest.approx(second + np.arange(3) / 3, abs=1e-5)
+    assert measure.crossings(t, v, 2.0).size == 0
+
+
+def test_crossings_reject_bad_input():
+    with pytest.raises(ValueError):
+        measure.crossings(T[::-1], V, 0.0)
+    with pytest.raises(ValueError):
+        measure.crossings(T, V, float("nan"))
 
 
 # linear range
@@ -245,6 +292,8 @@ V = np.sin(2 * math.pi * FREQ * T)
 CALLS = {
     "thd": lambda t, v: measure.thd_dbc(t, v, FREQ, 2),
     "tone": lambda t, v: measure.tone_amplitude(t, v, FREQ, 2),
+    "fitted tone": lambda t, v: measure.fitted_tone(t, v, FREQ, 2),
+    "crossings": lambda t, v: measure.crossings(t, v, 0.5),
     "settle": lambda t, v: measure.settle_time(t, [v], 0.01, 0.01, 1e-3),
     "rise": lambda t, v: measure.rise_time_to(t, v, 0.0, 0.5),
     "linear": lambda t, v: measure.linear_range(t, None if v is None else v + 1.5, 0.05),

@@ -121,6 +121,83 @@ def test_channel_tran_known_answer(tmp_path):
     assert figures["rejection_db"] == [pytest.approx(40.0, abs=0.1)]
 
 
+# adc_load
+
+def clock(time, start, width, period=250e-6, edge=20e-9, high=3.3):
+    """Trapezoid clock, high for width from start in every period."""
+    phase = np.mod(time - start, period)
+    rise = np.clip(phase / edge, 0.0, 1.0)
+    fall = np.clip((width - phase) / edge, 0.0, 1.0)
+    return high * np.minimum(rise, fall)
+
+
+def write_adc_load(folder, gain, common=1.5, tone=50.0):
+    period = 250e-6
+    starts = np.arange(0.0, 50e-3, period)
+    corners = np.concatenate([starts, starts + 125e-6, starts + 125.1e-6, starts + 249.9e-6])
+    fine = corners[:, None] + np.array([0.0, 10e-9, 20e-9])
+    time = np.unique(np.round(np.concatenate([fine.ravel(), np.arange(0.0, 50e-3, 5e-6)]), 10))
+    track = clock(time, 0.0, 125e-6, edge=20e-9)
+    reset = clock(time, 125.1e-6, 124.8e-6, edge=20e-9)
+    source = 0.2 * np.sin(2 * math.pi * tone * time)
+    output = gain * source
+    # tracks the output, holds it from the end of each track phase, and
+    # reads zero while the capacitors sit at vcm
+    opened = np.floor(time / period) * period + 125e-6
+    held = gain * 0.2 * np.sin(2 * math.pi * tone * opened)
+    phase = np.mod(time, period)
+    hold = np.where(phase < 125e-6, output, np.where(phase < 125.11e-6, held, 0.0))
+    write_wrdata(folder / "adc_load.dat",
+                 ["time", "vhold", "vin", "v(outp)", "v(outn)", "v(trk)", "v(rst)"],
+                 [time, hold, source, common + output / 2, common - output / 2, track, reset])
+
+
+@pytest.mark.parametrize("gain", [0.5, 1.25])
+def test_adc_load_known_answer(tmp_path, gain):
+    write_adc_load(tmp_path, gain, common=1.52)
+    code, figures = run_post("adc_load", tmp_path)
+    assert code == 0
+    assert figures["gain_db"] == [pytest.approx(20 * math.log10(gain), abs=0.01)]
+    assert figures["final_cm_v"] == [pytest.approx(1.52, abs=1e-4)]
+
+
+@pytest.mark.parametrize("fault", ["no track edge", "reset every other period"])
+def test_adc_load_needs_both_clocks(tmp_path, fault):
+    time = np.linspace(0.0, 50e-3, 50001)
+    source = 0.2 * np.sin(2 * math.pi * 50.0 * time)
+    if fault == "no track edge":
+        track = np.full_like(time, 3.3)
+        reset = np.zeros_like(time)
+    else:
+        track = clock(time, 0.0, 125e-6, edge=4e-6)
+        reset = clock(time, 126e-6, 122e-6, period=500e-6, edge=4e-6)
+    write_wrdata(tmp_path / "adc_load.dat",
+                 ["time", "vhold", "vin", "v(outp)", "v(outn)", "v(trk)", "v(rst)"],
+                 [time, source, source, 1.5 + source / 2, 1.5 - source / 2, track, reset])
+    code, figures = run_post("adc_load", tmp_path)
+    assert code != 0
+    assert figures == {}
+
+
+# overload
+
+@pytest.mark.parametrize("driven", [1.2, -0.9])
+def test_overload_known_answer(tmp_path, driven):
+    tau = 1e-3
+    time = np.linspace(0.0, 50e-3, 50001)
+    after = np.clip(time - 30e-3, 0.0, None)
+    difference = np.where(time < 10e-3, 0.1, np.where(time < 30e-3, driven, 0.1 + (driven - 0.1) * np.exp(-after / tau)))
+    write_wrdata(tmp_path / "overload.dat", ["time", "v(outp)", "v(outn)", "vin", "cm1"],
+                 [time, 1.48 + difference / 2, 1.48 - difference / 2, np.full_like(time, 0.1),
+                  np.full_like(time, 1.5)])
+    code, figures = run_post("overload", tmp_path)
+    assert code == 0
+    # the last moment outside 1 mV of the 0.1 V final value
+    assert figures["recovery_ms"] == [pytest.approx(tau * math.log(abs(driven - 0.1) / 1e-3) * 1e3, rel=0.01)]
+    assert figures["final_cm_v"] == [pytest.approx(1.48, abs=1e-4)]
+    assert figures["final_vdiff_v"] == [pytest.approx(0.1, abs=1e-4)]
+
+
 # channel_ac
 
 def test_channel_ac_first_order(tmp_path):
@@ -136,7 +213,7 @@ def test_channel_ac_first_order(tmp_path):
 # bad records
 
 @pytest.mark.parametrize("bench", ["ota_dc", "channel_ac", "channel_thd", "channel_wake",
-                                   "channel_tran", "bias_start"])
+                                   "channel_tran", "adc_load", "overload", "bias_start"])
 def test_missing_record_fails(tmp_path, bench):
     code, figures = run_post(bench, tmp_path)
     assert code != 0
@@ -144,7 +221,7 @@ def test_missing_record_fails(tmp_path, bench):
 
 
 @pytest.mark.parametrize("bench", ["ota_dc", "channel_ac", "channel_thd", "channel_wake",
-                                   "channel_tran", "bias_start"])
+                                   "channel_tran", "adc_load", "overload", "bias_start"])
 def test_garbled_record_fails(tmp_path, bench):
     (tmp_path / f"{bench}.dat").write_text((CASES / "garbled.dat").read_text())
     code, figures = run_post(bench, tmp_path)

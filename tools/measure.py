@@ -118,6 +118,33 @@ def tone_amplitude(t, v, freq, periods):
     return _harmonics(t, v, freq, periods, [1])[0]
 
 
+def fitted_tone(t, v, freq, periods):
+    """Amplitude of a sine at freq fitted with an offset to the points in the
+    last whole periods, by least squares.
+
+    The points may be few and unevenly spaced, such as an adc's samples,
+    which tone_amplitude would interpolate.
+    """
+    t, v = _pair("t", t, "v", v, 4)
+    freq = _number("freq", freq, low=0.0)
+    if periods is None or int(periods) != periods or periods < 1:
+        raise ValueError("periods must be a whole number of at least 1")
+
+    start = t[-1] - periods / freq
+    if start < t[0]:
+        raise ValueError(f"the record is shorter than {periods} periods of {freq:g} Hz")
+    inside = t > start
+    if np.count_nonzero(inside) < 4:
+        raise ValueError(f"only {np.count_nonzero(inside)} points in the last {periods} periods")
+
+    phase = 2.0 * math.pi * freq * (t[inside] - start)
+    basis = np.column_stack([np.ones_like(phase), np.cos(phase), np.sin(phase)])
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, v[inside], rcond=None)
+    if rank < 3:
+        raise ValueError(f"the points do not fix a sine at {freq:g} Hz")
+    return float(math.hypot(coefficients[1], coefficients[2]))
+
+
 # time-domain figures
 
 def settle_time(t, signals, t_edge, tolerance=0.01, absolute=0.0):
@@ -186,6 +213,18 @@ def rise_time_to(t, v, t_edge, fraction=0.9):
         return 0.0
     i, j = after[first - 1], after[first]
     return float(_crossing(t[i], t[j], v[i] - level, v[j] - level) - t_edge)
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level upwards (or downwards), interpolated."""
+    t, v = _pair("t", t, "v", v)
+    level = _number("level", level)
+    above = v >= level
+    if rising:
+        steps = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        steps = np.nonzero(above[:-1] & ~above[1:])[0]
+    return np.array([_crossing(t[k], t[k + 1], v[k] - level, v[k + 1] - level) for k in steps])
 
 
 # sweep figures

@@ -1,0 +1,45 @@
+overload: inputs driven to the rails for 20 ms after wake-up, then released to 0.1 V differential
+.include $ROOT/cells/channel.spice
+
+* supply, references and enable edge at 100 us
+vdd vdd 0 {vdd}
+vcmref vcmsrc 0 {vcm}
+rcm vcmsrc vcm 100
+xcmdec vcm 0 cap_cmim w=73u l=73u
+ven ensrc 0 pwl(0 0 100u 0 101u {vdd})
+ren ensrc en 10k
+
+* sensor, 0.1 V differential, inp to vdd and inn to ground from 10 ms to
+* 30 ms with 10 us edges, 10 kohm a side
+vip sp 0 pwl(0 {vcm+0.05} 10m {vcm+0.05} 10.01m {vdd} 30m {vdd} 30.01m {vcm+0.05})
+vin sn 0 pwl(0 {vcm-0.05} 10m {vcm-0.05} 10.01m 0 30m 0 30.01m {vcm-0.05})
+rsp sp inp 10k
+rsn sn inn 10k
+
+xdut inp inn vcm en outp outn vdd 0 channel
+
+* adc sampling capacitors
+xadcp outp 0 cap_cmim w=36.5u l=36.5u
+xadcn outn 0 cap_cmim w=36.5u l=36.5u
+
+* in power-down the stack and well nodes float at gigaohms, and without
+* a path to ground the operating point at the slow corner does not solve;
+* 1 Tohm from each node carries a few pA against 100 nA a side
+.option rshunt=1e12
+
+* stack nodes snap at the enable edge or after a supply ramp, and with 10 fF
+* or less to ground the step control fails there
+.option cshunt=1e-13
+
+.include $ROOT/benches/power_down.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+save outp outn inp inn xdut.v1p xdut.v1n
+tran 10u 50m 0 10u
+let vin = v(inp)-v(inn)
+let cm1 = (v(xdut.v1p)+v(xdut.v1n))/2
+wrdata overload.dat v(outp) v(outn) vin cm1
+.endc
+.end

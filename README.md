@@ -2,7 +2,7 @@
 
 figgmclowpass is an anti-alias channel for slow-sensor chips on IHP SG13G2. It
 is a fully differential second-order gm-C low-pass filter with a Butterworth
-response near 280 Hz, drawing about 1.1 uA from a 3.0 to 3.6 V supply over
+response near 292 Hz, drawing about 1.2 uA from a 3.0 to 3.6 V supply over
 0 to 70 C. It band-limits a bridge or electrochemical sensor ahead of a SAR
 ADC, powers down to under 1 nA, and wakes to a defined state. Its OTAs are
 body-degenerated PMOS stages, so their transconductance is set by megohm
@@ -12,7 +12,7 @@ resistors and stays linear over more than 1 V differential.
              +-------+  node 1 (v1p/v1n)       +-------+  node 2 (outp/outn)
  inp/inn --->| OTA 1 |--+---------+----------->| OTA 2 |--+---------+---> clamp ---> ADC
              +-------+  |  C1     |            +-------+  |  C2     |
-             (ota_in)   |  42 pF  +-- OTA Q     (ota)     |  59 pF  |
+             (ota_in)   |  40 pF  +-- OTA Q     (ota)     |  57 pF  |
                         |  CMFB 1 |   (ota)               |  CMFB 2 |
                         +---------+<------ OTA 3 <--------+---------+
                                           (ota)
@@ -22,37 +22,55 @@ resistors and stays linear over more than 1 V differential.
 
 ## Results
 
-Every figure is from the schematic, with the kit's junction areas and the
-estimated wire loads of `cells/channel.spice`, run by `signoff run
-signoff/channel.toml` (the bench named in each row). The corners are tt
-(typical, 3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, 0 C) and fast (ff, bcs
-passives, 3.6 V, 70 C).
+The corners are tt (typical, 3.3 V, 27 C), slow (ss, wcs passives, 3.0 V,
+0 C) and fast (ff, bcs passives, 3.6 V, 70 C). The extracted columns (ext)
+are from `signoff run signoff/channel.toml`, which simulates ota and ota_in as
+extracted from their layouts (capacitance only) and every other cell from its
+schematic; signoff's own table marks these figures "on the schematic". The
+schematic columns (sch) are from `signoff sim signoff/channel.toml BENCH
+--corner CORNER --schematic` with the same benches. Every schematic is
+simulated with the kit's junction areas and the estimated wire loads of
+`cells/channel.spice`.
 
-| row | limit | tt | slow | fast | bench |
-| --- | --- | --- | --- | --- | --- |
-| ota_linear_range (V) | at least 0.8 | 1.095 | 1.183 | 0.995 | ota_dc |
-| ota_linear_range_stretch (V) | at least 1.0, stretch | 1.095 | 1.183 | 0.995, missed | ota_dc |
-| cutoff (Hz) | 200 to 450 | 280.0 | 202.2 | 412.1 | channel_ac |
-| peaking (dB) | at most 1 | 0.000 | 0.0004 | 0.000 | channel_ac |
-| offset_sigma (mV) | at most 10, 30 samples at tt | 5.72 | | | channel_offset |
-| thd (dBc) | at most -36 at tt | -53.1 | -53.8 (a) | -52.1 (a) | channel_thd |
-| supply_current (uA) | at most 2 at tt | 1.140 | 0.945 (a) | 1.456 (a) | channel_supply |
-| powerdown_current (nA) | at most 20 at fast | 0.0073 (a) | 0.0018 (a) | 0.224 | channel_pd |
-| wakeup (ms) | at most 10 | 3.86 | 5.34 | 2.62 | channel_wake |
-| wake_final_cm (V) | 1.45 to 1.55 | 1.479 | 1.478 | 1.479 | channel_wake |
-| wake_final_vdiff (V) | 0.36 to 0.44 | 0.400 | 0.406 | 0.388 | channel_wake |
-| passband_gain (dB) | -1 to 1 at tt | -0.015 | 0.105 (b) | -0.267 (b) | channel_tran |
-| alias_rejection (dB) | at least 30 | 46.3 | 52.0 | 39.3 | channel_tran |
-| cmfb1_phase_margin (deg) | at least 45 | 70.3 | 73.1 | 66.1 | cmfb_loop |
-| cmfb2_phase_margin (deg) | at least 45 | 80.2 | 81.1 | 78.8 | cmfb_loop |
-| bias_startup (us) | at most 1000 | 145.6 | 155.8 | 140.1 | bias_start |
-| bias_final_current (nA) | 50 to 150 | 99.8 | 82.6 | 127.4 | bias_start |
-| thd_model (dBc) | at most -36 | pending | pending | pending | model, not built |
-| model_cutoff_agreement (%) | at most 5 | pending | pending | pending | model, not built |
+| row | limit | tt sch | tt ext | slow sch | slow ext | fast sch | fast ext | bench |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ota_linear_range (V) | at least 0.8 | 1.238 | 1.238 | 1.336 | 1.336 | 1.124 | 1.124 | ota_dc |
+| ota_linear_range_stretch (V) | at least 1.0, stretch | 1.238 | 1.238 | 1.336 | 1.336 | 1.124 | 1.124 | ota_dc |
+| ota_linear_range_temp_ends (V), 0 / 70 C | at least 1.0 | | 1.212 / 1.259 (c) | | 1.336 / 1.366 (c) | | 1.059 / 1.124 (c) | ota_dc |
+| cutoff (Hz) | 200 to 450 | 291.7 | 291.5 | 210.7 | 210.5 | 429.3 | 428.9 | channel_ac |
+| peaking (dB) | at most 1 | 0.000 | 0.000 | 0.0004 | 0.0004 | 0.000 | 0.000 | channel_ac |
+| offset_sigma (mV), 30 samples at tt | at most 10 | 4.47 | 4.88 | | | | | channel_offset |
+| offset mean (mV), 30 samples at tt | | -0.03 | 0.29 | | | | | channel_offset |
+| thd (dBc) | at most -36 at tt | -55.8 | -55.8 | | | | | channel_thd |
+| supply_current (uA) | at most 2 at tt | 1.169 | 1.169 | | | | | channel_supply |
+| powerdown_current (nA) | at most 20 at fast | | | | | 0.225 | 0.117 | channel_pd |
+| wakeup (ms) | at most 10 | 3.73 | 3.74 | 5.14 | 5.15 | 2.54 | 2.54 | channel_wake |
+| wake_final_cm (V) | 1.45 to 1.55 | 1.479 | 1.479 | 1.477 | 1.477 | 1.479 | 1.479 | channel_wake |
+| wake_final_vdiff (V) | 0.36 to 0.44 | 0.401 | 0.401 | 0.407 | 0.407 | 0.391 | 0.391 | channel_wake |
+| passband_gain (dB) | -1 to 1 at tt | 0.017 | 0.017 | 0.122 (a) | | -0.210 (a) | | channel_tran |
+| alias_rejection (dB) | at least 30 | 45.6 | 45.6 | 51.3 | 51.3 | 38.6 | 38.7 | channel_tran |
+| cmfb1_phase_margin (deg) | at least 45 | 69.2 | 68.7 | 72.1 | 71.8 | 64.7 | 64.2 | cmfb_loop |
+| cmfb2_phase_margin (deg) | at least 45 | 80.2 | 80.1 | 81.1 | 81.1 | 78.8 | 78.7 | cmfb_loop |
+| bias_startup (us) | at most 1000 | 148.6 | 150.0 | 159.0 | 161.0 | 142.6 | 144.2 | bias_start |
+| bias_final_current (nA) | 50 to 150 | 99.8 | 99.8 | 82.6 | 82.6 | 127.4 | 127.4 | bias_start |
+| bias_startup_temp_ends (us), 0 / 70 C | at most 1000 | 145.0 / 154.0 | 146.4 / 155.7 | 159.0 / 169.3 | 161.0 / 171.7 | 133.7 / 142.6 | 135.0 / 144.2 | bias_start |
+| bias_final_current_temp_ends (nA), 0 / 70 C | 50 to 150 | 90.5 / 114.9 | 90.5 / 114.9 | 82.6 / 104.9 | 82.6 / 104.9 | 100.4 / 127.4 | 100.4 / 127.4 | bias_start |
+| adc_load_gain (dB) | -1 to 1 | -0.412 | -0.412 | -0.476 | -0.476 | -0.490 | -0.490 | adc_load |
+| adc_load_final_cm (V) | 1.45 to 1.55 | 1.482 | 1.482 | 1.482 | 1.482 | 1.481 | 1.481 | adc_load |
+| overload_recovery (ms) | at most 10 | 5.71 | 5.72 | 8.05 | 8.05 | 3.71 | 3.72 | overload |
+| overload_final_cm (V) | 1.45 to 1.55 | 1.479 | 1.479 | 1.477 | 1.477 | 1.479 | 1.479 | overload |
+| thd_model (dBc) | at most -36 | pending | | pending | | pending | | model, not built |
+| model_cutoff_agreement (%) | at most 5 | pending | | pending | | pending | | model, not built |
 
-(a) From `signoff sim signoff/channel.toml BENCH --corner CORNER`, at a corner
-the row does not judge. (b) Printed by the same `signoff run`, at a corner the
-row does not judge.
+(a) Printed by `signoff sim`, at a corner the row does not judge. (c) From
+`signoff run signoff/ota.toml`, the OTAs alone, extracted.
+
+The 30-sample offset is one draw of a spread: over 200 samples at tt
+(`make mismatch`, extracted OTAs) the sigma is 4.87 mV with a 95% interval of
+4.44 to 5.41 mV and the mean is -0.48 mV. `make crossings` runs the shortest
+benches at the corner crossings, and every row holds there (doc/design.rst).
+The drawn ota is 108.7 x 158.9 um and ota_in 108.7 x 150.9 um, with zero DRC
+errors and an LVS match (signoff run signoff/ota.toml).
 
 The rows not yet met and the parts not yet built are listed, each with its
 reason, in `signoff/pending`, which the test command prints.
@@ -70,15 +88,19 @@ reason, in `signoff/pending`, which the test command prints.
 ## Use
 
 The required tools are ngspice with the IHP SG13G2 PDK under `$PDK_ROOT`,
-Python 3 with NumPy and pytest, GNU make and patch, and `signoff`, the
-project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff
+KLayout, Magic and Netgen, Python 3 with NumPy and pytest, a Python with the
+klayout module named by `$PYTHON_EXE` for the layout script, GNU make and
+patch, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff
 run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending
 list, so the channel is not signed off yet.
 
 | command | what it does |
 | --- | --- |
-| `make main` | the channel at typical: channel_ac, channel_tran and channel_supply, printing their figures |
+| `make main` | the channel at typical: channel_ac, channel_tran and channel_supply side by side, printing their figures |
 | `make test` | the measurement tests, `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
+| `make layout` | draws ota and ota_in into `build/layout/`, with the own check of LU.b and the wide-line spacing |
+| `make crossings` | the shortest benches at the corner crossings, table into `doc/design.rst` |
+| `make mismatch` | 200 mismatch samples of channel_offset at tt, table into `doc/design.rst` |
 | `make stacks` | gm/ID of the tail and load stacks in the channel at tt, slow and fast |
 | `make gmid` | gm/ID tables of the kit's sg13_hv devices into `build/gmid` |
 | `make cells` | types out `cells/ota.spice` and `cells/ota_in.spice` from `cells/gen_ota.py` |
@@ -89,7 +111,9 @@ clean clone, with an empty HOME on 8 cores, took 4 min 5 s and ended
 
 ## Documents
 
-- `doc/design.rst`: sizing, transfer function, offset budget, stacks and bias.
+- `doc/design.rst`: sizing, transfer function, offset budget, stacks, bias,
+  the ADC load, overload, the layout of the OTA core, the crossings and the
+  200-sample mismatch.
 - `doc/design_review.rst`: the findings of the plan reviews and the runs that
   cover them.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.

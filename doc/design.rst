@@ -342,7 +342,8 @@ side, which draws no common-mode charge and lowers the DC gain by about
 driven by a 4 kS/s clock with 20 ns edges, and takes the gain of a 0.4 Vpp
 50 Hz tone from the held samples. The gain is -0.41, -0.48 and -0.49 dB at
 tt, slow and fast, and the output common mode ends at 1.482, 1.482 and
-1.481 V (signoff sim, extracted OTAs).
+1.481 V (signoff sim, extracted OTAs); at ss_bcs signoff run gives -0.39 dB
+and 1.483 V.
 
 In overload, benches/overload.sp drives inp to vdd and inn to ground through
 10 kohm a side for 20 ms after wake-up, which forward biases a source-to-well
@@ -350,7 +351,7 @@ junction of M1, then releases both inputs to 0.1 V differential. The
 differential output is back within 1 mV of its final value 5.72, 8.05 and
 3.72 ms after the release at tt, slow and fast, under the 10 ms allowed for a
 wake-up, with the common mode at 1.478, 1.477 and 1.479 V (signoff sim,
-extracted OTAs).
+extracted OTAs); at ss_bcs signoff run gives 4.15 ms and 1.481 V.
 
 Layout of the OTA core
 ----------------------
@@ -428,12 +429,13 @@ Corners and crossings
 Sign-off judges tt, slow (ss, wcs passives, 3.0 V, 0 C) and fast (ff, bcs
 passives, 3.6 V, 70 C). ``make crossings`` runs each block's shortest bench
 once at the slow corner and at the crossings the specification's ranges
-allow, from ``crossings/channel.toml``, which outside sign-off adds those
-corners to the channel configuration:
+allow, from ``crossings/channel.toml``, which outside sign-off adds the other
+crossings to the channel configuration; ss_bcs is itself a sign-off corner,
+where every row is judged:
 
 - fast_3v0: ff, bcs passives, 70 C, 3.0 V;
 - ff_wcs: ff transistors with wcs passives, 70 C, 3.6 V;
-- ss_bcs: ss transistors with bcs passives, 0 C, 3.0 V;
+- ss_bcs: ss transistors with bcs passives, 0 C, 3.0 V (sign-off corner);
 - tt_wcs_cold: tt transistors with wcs passives, 0 C, 3.0 V;
 - ff_bcs_cold: ff transistors with bcs passives, 0 C, 3.6 V.
 
@@ -563,6 +565,11 @@ degrees of margin at tt, so the small-signal benches run without it.
 ota_dc, channel_offset and cmfb_loop set ``reltol=1e-4``, and channel_thd sets
 ``reltol=3e-4``, since 1e-4 stalls its enable edge at fast and 3e-4 gives the
 same distortion at tt and slow.
+
+channel_supply's first operating point, in power-down, converges only through
+ngspice's transient operating point, after gmin and source stepping fail; its
+figure is the mean from 15 to 20 ms, long after the enable edge at 0.1 ms and
+the wake-up of at most 5.2 ms, so the start does not reach it.
 
 channel_pd sets ``gmin=1e-15``, because the default 1 pS across every junction
 draws 1.8 nA from the supply at tt, far above the devices' own leakage.

@@ -23,7 +23,9 @@ resistors and stays linear over more than 1 V differential.
 ## Results
 
 The corners are tt (typical, 3.3 V, 27 C), slow (ss, wcs passives, 3.0 V,
-0 C) and fast (ff, bcs passives, 3.6 V, 70 C). The extracted columns (ext)
+0 C) and fast (ff, bcs passives, 3.6 V, 70 C). Sign-off also judges every
+row at ss_bcs (ss transistors, bcs passives, 3.0 V, 0 C), a crossing where
+bias_start once stalled; its figures follow the table. The extracted columns (ext)
 are from `signoff run signoff/channel.toml`, which simulates ota and ota_in as
 extracted from their layouts (capacitance only) and every other cell from its
 schematic; signoff's own table marks these figures "on the schematic". The
@@ -64,6 +66,14 @@ simulated with the kit's junction areas and the estimated wire loads of
 
 (a) Printed by `signoff sim`, at a corner the row does not judge. (c) From
 `signoff run signoff/ota.toml`, the OTAs alone, extracted.
+
+At ss_bcs, extracted (`signoff run signoff/channel.toml`): linear range
+1.112 V, cutoff 388.4 Hz, peaking 0.000 dB, wake-up 2.82 ms with final common
+mode 1.481 V and differential output 0.397 V, alias rejection 40.5 dB, phase
+margins 65.5 and 79.0 degrees, bias start-up 161.7 us to 102.0 nA (170.0 us to
+129.5 nA at 70 C), ADC-load gain -0.387 dB with final common mode 1.483 V,
+overload recovery 4.15 ms with final common mode 1.481 V. The linear range
+there is the lowest of the four sign-off corners.
 
 The 30-sample offset is one draw of a spread: over 200 samples at tt
 (`make mismatch`, extracted OTAs) the sigma is 4.87 mV with a 95% interval of

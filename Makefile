@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow fast
 
-.PHONY: all cells check-cells main main-% test unit signoff gmid stacks crossings mismatch clean
+.PHONY: all cells check-cells main main-% layout test unit signoff gmid stacks crossings mismatch clean
 
 all: cells
 
@@ -21,8 +21,6 @@ main: check-cells layout
 
 main-%:
 	signoff sim signoff/channel.toml $* --corner tt --out build/main/$*
-
-.PHONY: layout
 
 # the drawn ota and ota_in; the script needs KLayout's Python
 layout:

@@ -92,8 +92,7 @@ def channel_tran(folder, low=50.0, high=4000.0):
 def adc_load(folder, tone=50.0, periods=2):
     """Gain from the adc's held samples, each taken midway between the opening
     of the track switches and the closing of the reset switches."""
-    _, columns = measure.read_wrdata(folder / "adc_load.dat")
-    time = next(iter(columns.values()))
+    columns, time, plus, minus = outputs(folder / "adc_load.dat")
     track = measure.column(columns, "v(trk)")
     reset = measure.column(columns, "v(rst)")
     swing = float(max(track) - min(track))
@@ -118,10 +117,9 @@ def adc_load(folder, tone=50.0, periods=2):
         gains[name] = measure.fitted_tone(instants, samples, tone, periods)
     if gains["vin"] <= 0.0 or gains["vhold"] <= 0.0:
         raise ValueError(f"no tone at {tone:g} Hz")
-    common = (measure.column(columns, "v(outp)") + measure.column(columns, "v(outn)")) / 2
     return [
         ("gain_db", 20.0 * math.log10(gains["vhold"] / gains["vin"])),
-        ("final_cm_v", measure.final_value(time, common)),
+        ("final_cm_v", measure.final_value(time, (plus + minus) / 2)),
     ]
 
 

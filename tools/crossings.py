@@ -16,6 +16,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from doc_section import replace_between
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/channel.toml"
 DOC = ROOT / "doc" / "design.rst"
@@ -105,12 +107,7 @@ def table(results):
 
 
 def write(doc, lines):
-    text = doc.read_text()
-    if text.count(START) != 1 or text.count(END) != 1 or text.index(START) > text.index(END):
-        raise RunError(f"{doc}: markers missing or out of order")
-    before = text[:text.index(START) + len(START)]
-    after = text[text.index(END):]
-    doc.write_text(before + "\n\n" + "\n".join(lines) + "\n\n" + after)
+    replace_between(doc, START, END, lines, RunError)
 
 
 def main():

@@ -5,7 +5,6 @@ input raises ValueError.
 """
 
 import math
-import sys
 
 import numpy as np
 

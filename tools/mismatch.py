@@ -14,6 +14,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from doc_section import replace_between
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/channel.toml"
 BENCH = "channel_offset"
@@ -89,12 +91,7 @@ def table(samples):
 
 
 def write(doc, lines):
-    text = doc.read_text()
-    if text.count(START) != 1 or text.count(END) != 1 or text.index(START) > text.index(END):
-        raise SampleError(f"{doc}: markers missing or out of order")
-    before = text[:text.index(START) + len(START)]
-    after = text[text.index(END):]
-    doc.write_text(before + "\n\n" + "\n".join(lines) + "\n\n" + after)
+    replace_between(doc, START, END, lines, SampleError)
 
 
 def main():

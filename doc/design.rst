@@ -342,7 +342,7 @@ side, which draws no common-mode charge and lowers the DC gain by about
 driven by a 4 kS/s clock with 20 ns edges, and takes the gain of a 0.4 Vpp
 50 Hz tone from the held samples. The gain is -0.41, -0.48 and -0.49 dB at
 tt, slow and fast, and the output common mode ends at 1.482, 1.482 and
-1.481 V (signoff sim, extracted OTAs); at ss_bcs signoff run gives -0.39 dB
+1.481 V (signoff sim, extracted OTAs); at ss_bcs signoff run, extracted OTAs, gives -0.39 dB
 and 1.483 V.
 
 In overload, benches/overload.sp drives inp to vdd and inn to ground through
@@ -351,7 +351,8 @@ junction of M1, then releases both inputs to 0.1 V differential. The
 differential output is back within 1 mV of its final value 5.72, 8.05 and
 3.72 ms after the release at tt, slow and fast, under the 10 ms allowed for a
 wake-up, with the common mode at 1.478, 1.477 and 1.479 V (signoff sim,
-extracted OTAs); at ss_bcs signoff run gives 4.15 ms and 1.481 V.
+extracted OTAs); at ss_bcs signoff run, extracted OTAs, gives 4.15 ms and
+1.481 V.
 
 Layout of the OTA core
 ----------------------

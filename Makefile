@@ -2,12 +2,21 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow fast
 
-.PHONY: all cells check-cells main main-% layout test unit signoff gmid stacks crossings mismatch clean
+.PHONY: all cells check-cells osdi main main-% layout test unit signoff gmid stacks crossings mismatch records linearity plots clean
 
 all: cells
 
 cells:
 	$(PYTHON) cells/gen_ota.py
+
+# the Verilog-A OTA, which every channel run loads
+OSDI := build/osdi/ota.osdi
+
+osdi: $(OSDI)
+
+$(OSDI): model/ota.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # generated netlists must match their generator
 check-cells: cells
@@ -16,21 +25,22 @@ check-cells: cells
 MAIN_BENCHES := channel_ac channel_tran channel_supply
 
 # side by side, each in its own folder, output grouped by bench
-main: check-cells layout
+main: check-cells layout osdi
 	@$(MAKE) --no-print-directory -j3 -O $(MAIN_BENCHES:%=main-%)
 
-main-%:
+main-%: osdi
 	signoff sim signoff/channel.toml $* --corner tt --out build/main/$*
 
-# the drawn ota and ota_in; the script needs KLayout's Python
+# the drawn ota, ota_in and integrator arrays; the scripts need KLayout's Python
 layout:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it must name a Python that imports klayout"; exit 1; }
 	$(PYTHON_EXE) layout/ota.py
+	$(PYTHON_EXE) layout/caps.py
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: check-cells layout
+signoff: check-cells layout osdi
 	@for config in $(CONFIGS); do \
 		echo "=== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -43,17 +53,29 @@ test: unit signoff
 gmid:
 	$(PYTHON) tools/gmid.py
 
-stacks:
+stacks: osdi
 	@for corner in $(CORNERS); do \
 		signoff sim signoff/channel.toml stacks --corner $$corner || exit 1; \
 	done
 
 # outside CI: tables written into doc/design.rst
-crossings: check-cells layout
+crossings: check-cells layout osdi
 	$(PYTHON) tools/crossings.py
 
-mismatch: check-cells layout
+mismatch: check-cells layout osdi
 	$(PYTHON) tools/mismatch.py
+
+# outside CI: records of records/channel.toml, extracted ota and ota_in
+records: check-cells layout osdi
+	signoff sim records/channel.toml resistor_noise --corner tt --out build/records/resistor_noise
+	signoff sim records/channel.toml channel_noise --corner tt --out build/records/channel_noise
+	signoff sim records/channel.toml channel_sleep --corner tt --out build/records/channel_sleep
+
+linearity: check-cells layout osdi
+	$(PYTHON) tools/linearity.py
+
+plots:
+	$(PYTHON) doc/plot.py
 
 clean:
 	rm -rf build

@@ -27,31 +27,15 @@ iprobe1 0 fb1 dc 0 ac 0
 vprobe2 trim2 fb2 dc 0 ac 0
 iprobe2 0 fb2 dc 0 ac 0
 
-* node 1 capacitance, 38.1 pF floating and 8 pF a side grounded
-xcf1_1 v1p v1n cap_cmim w=65u l=65u
-xcf1_2 v1n v1p cap_cmim w=65u l=65u
-xcf1_3 v1p v1n cap_cmim w=65u l=65u
-xcf1_4 v1n v1p cap_cmim w=65u l=65u
-xcf1_5 v1p v1n cap_cmim w=65u l=65u
-xcf1_6 v1n v1p cap_cmim w=65u l=65u
-xcg1p v1p 0 cap_cmim w=73u l=73u
-xcg1n v1n 0 cap_cmim w=73u l=73u
+* node 1 capacitance, the channel's array
+xc1 v1p v1n 0 cap_array1
 
 * node 2
 x2 v1p v1n outp outn vbp vbn trim2 vdd 0 ota
 xcmfb2 outp outn vcm fb2 vbp enb vdd 0 cmfb
 
-* node 2 capacitance, 57.2 pF floating and 2 pF a side grounded
-xcf2_1 outp outn cap_cmim w=69u l=69u
-xcf2_2 outn outp cap_cmim w=69u l=69u
-xcf2_3 outp outn cap_cmim w=69u l=69u
-xcf2_4 outn outp cap_cmim w=69u l=69u
-xcf2_5 outp outn cap_cmim w=69u l=69u
-xcf2_6 outn outp cap_cmim w=69u l=69u
-xcf2_7 outp outn cap_cmim w=69u l=69u
-xcf2_8 outn outp cap_cmim w=69u l=69u
-xcg2p outp 0 cap_cmim w=36.5u l=36.5u
-xcg2n outn 0 cap_cmim w=36.5u l=36.5u
+* node 2 capacitance, the channel's array
+xc2 outp outn 0 cap_array2
 
 * adc sampling capacitors
 xadcp outp 0 cap_cmim w=36.5u l=36.5u

@@ -149,6 +149,150 @@ def bias_start(folder, starts=(("a", 100e-6), ("b", 10e-6))):
     return found
 
 
+NOISE_BLOCKS = (
+    ("ota1", "xdut.xota1."),
+    ("otaq", "xdut.xotaq."),
+    ("ota3", "xdut.xota3."),
+    ("ota2", "xdut.xota2."),
+    ("cmfb1", "xdut.xcmfb1."),
+    ("cmfb2", "xdut.xcmfb2."),
+    ("bias", "xdut.xbias."),
+)
+SOURCE_RESISTORS = ("rsp", "rsn")
+
+
+def read_rawfile(path):
+    """Names and a points-by-variables array of a real binary ngspice rawfile."""
+    try:
+        content = Path(path).read_bytes()
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error.strerror}") from None
+    marker = content.find(b"Binary:\n")
+    if marker < 0:
+        raise ValueError(f"{path} is not a binary rawfile")
+    header = content[:marker].decode("ascii", errors="replace").splitlines()
+    fields = dict(line.split(":", 1) for line in header if ":" in line and not line.startswith("\t"))
+    if fields.get("Flags", "").split() != ["real"]:
+        raise ValueError(f"{path} does not hold real data")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path} has no variable or point count") from None
+
+    # variable lines are tab-separated, and a name may hold spaces
+    try:
+        start = header.index("Variables:") + 1
+    except ValueError:
+        raise ValueError(f"{path} lists no variables") from None
+    names = []
+    for line in header[start:start + count]:
+        parts = line.split("\t")
+        if len(parts) < 4 or parts[1].strip() != str(len(names)):
+            raise ValueError(f"{path}: bad variable line {line!r}")
+        names.append(parts[2])
+    if len(names) != count:
+        raise ValueError(f"{path} names {len(names)} of {count} variables")
+
+    data = content[marker + len(b"Binary:\n"):]
+    if points < 2 or len(data) != 8 * count * points:
+        raise ValueError(f"{path} holds {len(data)} bytes, not {points} points of {count} variables")
+    return names, np.frombuffer(data, dtype="<f8").reshape(points, count)
+
+
+def noise_power(frequency, density, stop):
+    """Integral of density squared from the first frequency to stop, by trapezoids
+    in linear frequency, the last one cut at stop."""
+    if not frequency[0] < stop <= frequency[-1]:
+        raise ValueError(f"{stop:g} Hz lies outside the sweep")
+    power = density**2
+    inside = frequency < stop
+    grid = np.append(frequency[inside], stop)
+    values = np.append(power[inside], np.interp(stop, frequency, power))
+    return float(np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2))
+
+
+def device_densities(names, table):
+    """{device: output density} of every device that ngspice summarised."""
+    columns = {}
+    for k, name in enumerate(names):
+        if name.startswith("onoise_") and name != "onoise_spectrum":
+            columns.setdefault(name[len("onoise_"):], table[:, k])
+
+    # a source within a device is named after it, DEVICE_SOURCE
+    devices = {}
+    for name, values in columns.items():
+        cuts = [k for k, letter in enumerate(name) if letter == "_"]
+        if not any(name[:k] in columns for k in cuts):
+            devices[name] = values
+    if not devices:
+        raise ValueError("the rawfile holds no device noise")
+
+    odd = sorted(name for name, values in devices.items()
+                 if not np.all(np.isfinite(values)) or np.any(values < 0))
+    if odd:
+        raise ValueError(f"negative or non-finite device noise in {', '.join(odd[:5])}")
+    return devices
+
+
+def noise_block(device):
+    path = "." + device + "."
+    for block, prefix in NOISE_BLOCKS:
+        if "." + prefix in path:
+            return block
+    if device in SOURCE_RESISTORS:
+        return "source"
+    return "other"
+
+
+def channel_noise(folder, stop=2000.0, band=300.0):
+    _, columns = measure.read_wrdata(folder / "channel_noise.dat")
+    frequency = next(iter(columns.values())).real
+    inoise = measure.column(columns, "inoise")
+    onoise = measure.column(columns, "onoise")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("the frequencies do not rise from above zero")
+    if np.any(inoise <= 0) or np.any(onoise <= 0):
+        raise ValueError("a noise density is not positive")
+
+    names, table = read_rawfile(folder / "channel_noise_devices.raw")
+    if table.shape[0] != frequency.size:
+        raise ValueError(f"the rawfile holds {table.shape[0]} points, channel_noise.dat {frequency.size}")
+    for name, values in (("frequency", frequency), ("onoise_spectrum", onoise)):
+        if name not in names:
+            raise ValueError(f"the rawfile has no {name}")
+        if not np.allclose(table[:, names.index(name)], values, rtol=1e-6, atol=0.0):
+            raise ValueError(f"{name} of the rawfile differs from channel_noise.dat")
+
+    # every device's power must add up to the total, or the grouping is wrong
+    devices = device_densities(names, table)
+    total = sum(values**2 for values in devices.values())
+    if not np.allclose(total, onoise**2, rtol=1e-3, atol=0.0):
+        raise ValueError("the device noise does not add up to onoise")
+
+    def density(at):
+        return float(np.exp(np.interp(math.log(at), np.log(frequency), np.log(inoise))))
+
+    output = noise_power(frequency, onoise, stop)
+    shares = {block: 0.0 for block, _ in NOISE_BLOCKS}
+    shares.update(source=0.0, other=0.0)
+    for device, values in devices.items():
+        shares[noise_block(device)] += noise_power(frequency, values, stop) / output
+
+    gain = float(np.exp(np.interp(math.log(10.0), np.log(frequency), np.log(onoise / inoise))))
+    found = [
+        ("start_hz", float(frequency[0])),
+        ("in_10hz_nv", density(10.0) * 1e9),
+        ("in_100hz_nv", density(100.0) * 1e9),
+        ("in_300hz_uv", math.sqrt(noise_power(frequency, inoise, band)) * 1e6),
+        ("in_2khz_uv", math.sqrt(noise_power(frequency, inoise, stop)) * 1e6),
+        ("out_2khz_uv", math.sqrt(output) * 1e6),
+        ("gain_10hz_db", 20.0 * math.log10(gain)),
+    ]
+    found += [(f"share_{block}_pct", share * 100.0) for block, share in shares.items()]
+    return found
+
+
 BENCHES = {
     "ota_dc": ota_dc,
     "channel_ac": channel_ac,
@@ -158,6 +302,7 @@ BENCHES = {
     "adc_load": adc_load,
     "overload": overload,
     "bias_start": bias_start,
+    "channel_noise": channel_noise,
 }
 
 

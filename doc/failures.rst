@@ -186,3 +186,44 @@ lines are wide: two wide lines at 0.21 um on Metal1 (M1.e), 0.23 um on Metal2
 while the project's own check in ``layout/rule_check.py`` finds each. The deck
 is the kit's and is left as it is. The drawn cores show no finding of either
 check, and ``layout/ota.py`` fails on any finding of its own check.
+
+Input capacitance of two cells read as one
+------------------------------------------
+
+The first model fit drove ota and ota_in from one pair of 10 kohm source
+resistors and took each cell's input capacitance from the current through
+them, so both cells read 213 fF (model fit, tt, extracted). The current was
+the sum of both cells' inputs. Each cell now has its own source resistors,
+and each reads 107 fF.
+
+Model fit of the cell without its rhigh sections
+------------------------------------------------
+
+With the planted fault ota_in_without_rhigh, the first form of the fitted
+curve, isat tanh of a fifth-order odd polynomial, missed the slope at zero of
+the faulty ota_in by 1.01% against a bound of 1% (model, tt, extracted), so
+the bench stopped before the modelled channel ran. The gm of that cell peaks
+at 647 nS and falls to nothing within 0.4 V. A seventh-order term and a
+heavily weighted row holding the slope at zero to the measured one carried
+tt, but at slow and ss_bcs the residual was still 1.6% of the peak current
+against 0.5% (signoff run, faults), and at fast the fitted polynomial turned
+over, so the modelled current fell within the range. The tanh's knee is
+fixed, and the polynomial had to bend it. The curve is now u / (1 + |u|^m)^(1/m)
+of a fifth-order polynomial, whose knee sharpness m is fitted, with rows
+that keep the polynomial rising, and the input common mode scales the whole
+curve rather than moving each coefficient, since separate fits at three
+common modes need not land on the same of several equally good sets of
+coefficients. The faulty cell then fits within 0.3% of its peak current at
+every corner, and the healthy cells within 0.005%.
+
+Common-mode loop bench with the capacitors of an earlier sizing
+----------------------------------------------------------------
+
+benches/cmfb_loop.sp built its own copy of the channel around the broken
+loop and still held the cmim units of the sizing before the cutoff was
+re-centred (65 and 69 um floating units, 73 and 36.5 um grounded ones), so
+its phase margins were those of 4% more capacitance on both nodes and 7% more
+grounded capacitance on node 1 than the channel has. The bench now
+instantiates the channel's own arrays, cap_array1 and cap_array2. The phase
+margin of loop 1 at fast moved from 64.2 to 63.5 degrees and loop 2 from
+78.7 to 78.5 degrees (cmfb_loop, fast, extracted OTAs).

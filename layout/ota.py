@@ -9,10 +9,9 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" 
 sys.path += [str(ROOT / "cells"), str(ROOT / "layout"), str(KIT / "python"), str(KIT / "python" / "pycell4klayout-api" / "source" / "python")]
 
 import klayout.db as db  # noqa: E402
-import klayout.lay as lay  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 import gen_ota  # noqa: E402
-import rule_check  # noqa: E402
+import views  # noqa: E402
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0),
@@ -328,36 +327,9 @@ def draw(name):
     return drawing
 
 
-def render(gds, path):
-    view = lay.LayoutView()
-    view.load_layout(str(gds))
-    view.load_layer_props(str(KIT / "tech" / "sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(path), 800, 800)
-
-
 def main():
-    out = ROOT / "build" / "layout"
-    out.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    failed = False
-    for name in gen_ota.SIZES:
-        drawing = draw(name)
-        gds = out / f"{name}.gds"
-        drawing.layout.write(str(gds), options)
-        render(gds, ROOT / "doc" / f"{name}_layout.png")
-        box = drawing.top.dbbox()
-        print(f"{name}: {box.width():.1f} x {box.height():.1f} um")
-
-        # LU.b and the wide-line spaces, which the kit's deck reads differently
-        results = rule_check.check(gds, name)
-        for rule in rule_check.RULES:
-            print(f"{name}: {rule} {len(results[rule])}")
-        if any(results.values()):
-            failed = True
-    return 1 if failed else 0
+    failed = [views.write(draw(name), name, 800, 800) for name in gen_ota.SIZES]
+    return 1 if any(failed) else 0
 
 
 if __name__ == "__main__":

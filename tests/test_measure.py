@@ -408,3 +408,19 @@ def test_bad_requests_fail():
         measure.thd_dbc(scale_of(step_columns), measure.column(step_columns, "v(out)"), 50, 4)
     with pytest.raises(ValueError):
         measure.column(ac_columns, "v(out)")
+
+
+def test_harmonic_levels_known_answer():
+    t = np.linspace(0, 4 / FREQ, 8001)
+    phase = 2 * math.pi * FREQ * t
+    v = np.sin(phase) + 0.01 * np.sin(3 * phase) + 0.001 * np.cos(2 * phase)
+    levels = measure.harmonic_levels_dbc(t, v, FREQ, 4, 5)
+    assert levels[0] == pytest.approx(-60.0, abs=0.05)
+    assert levels[1] == pytest.approx(-40.0, abs=0.05)
+    assert levels[2] < -150 and levels[3] < -150
+
+
+def test_harmonic_levels_reject_a_bad_order():
+    t = np.linspace(0, 4 / FREQ, 8001)
+    with pytest.raises(ValueError):
+        measure.harmonic_levels_dbc(t, np.sin(2 * math.pi * FREQ * t), FREQ, 4, 1)

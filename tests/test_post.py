@@ -232,3 +232,165 @@ def test_garbled_record_fails(tmp_path, bench):
 def test_unknown_bench_fails(tmp_path):
     code, _ = run_post("nobench", tmp_path)
     assert code != 0
+
+
+# channel_noise
+
+NOISE_FREQUENCY = np.logspace(-1, 4, 251)
+
+
+def write_rawfile(path, names, columns, frequency=NOISE_FREQUENCY):
+    header = ["Title: channel_noise", "Date: now", "Plotname: Noise Spectral Density Curves",
+              "Flags: real", f"No. Variables: {len(names) + 1}", f"No. Points: {frequency.size}",
+              "Variables:", "\t0\tfrequency\tfrequency grid=3"]
+    header += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names, start=1)]
+    table = np.column_stack([frequency, *columns]).astype("<f8")
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.tobytes())
+
+
+def write_channel_noise(folder, parts, gain=1.0, frequency=NOISE_FREQUENCY):
+    """Records of a channel whose devices each give a density of their own,
+    parts being {device: {source: density}}."""
+    names, columns = [], []
+    total = np.zeros_like(frequency)
+    for device, sources in parts.items():
+        power = sum(density**2 for density in sources.values())
+        names.append(f"onoise_{device}")
+        columns.append(np.sqrt(power))
+        for source, density in sources.items():
+            names.append(f"onoise_{device}_{source}")
+            columns.append(density)
+        total = total + power
+    onoise = np.sqrt(total)
+    write_rawfile(folder / "channel_noise_devices.raw",
+                  ["inoise_spectrum", *names, "onoise_spectrum"], [onoise / gain, *columns, onoise], frequency)
+    write_wrdata(folder / "channel_noise.dat", ["frequency", "inoise", "onoise"],
+                 [frequency, onoise / gain, onoise])
+
+
+def flat(level):
+    return np.full_like(NOISE_FREQUENCY, level)
+
+
+WHITE_CHANNEL = {
+    "n.xdut.xota1.x0.nsg13_hv_pmos": {"flicker": flat(30e-9), "idid": flat(40e-9)},
+    "n.xdut.xotaq.x9.nsg13_hv_nmos": {"idid": flat(50e-9)},
+    "n.xdut.xota2.x5.nr1": {"body thermal noise": flat(60e-9)},
+    "n.xdut.xcmfb2.xmd1.nsg13_hv_nmos": {"idid": flat(30e-9)},
+    "rsp": {"thermal": flat(20e-9), "1overf": flat(0.0)},
+    "d.xdut.xclamp.xdnn.d1": {"id": flat(10e-9)},
+}
+
+
+def test_channel_noise_white_known_answer(tmp_path):
+    # 100 nV/rtHz at the output in all, shared out in whole percent
+    write_channel_noise(tmp_path, WHITE_CHANNEL, gain=0.5)
+    code, figures = run_post("channel_noise", tmp_path)
+    assert code == 0
+    assert figures["start_hz"] == [pytest.approx(0.1)]
+    assert figures["in_10hz_nv"] == [pytest.approx(200.0, rel=1e-6)]
+    assert figures["in_100hz_nv"] == [pytest.approx(200.0, rel=1e-6)]
+    assert figures["in_300hz_uv"] == [pytest.approx(0.2 * math.sqrt(300.0 - 0.1), rel=1e-4)]
+    assert figures["in_2khz_uv"] == [pytest.approx(0.2 * math.sqrt(2000.0 - 0.1), rel=1e-4)]
+    assert figures["out_2khz_uv"] == [pytest.approx(0.1 * math.sqrt(2000.0 - 0.1), rel=1e-4)]
+    assert figures["gain_10hz_db"] == [pytest.approx(20 * math.log10(0.5), abs=1e-4)]
+    expected = {"ota1": 25.0, "otaq": 25.0, "ota3": 0.0, "ota2": 36.0, "cmfb1": 0.0,
+                "cmfb2": 9.0, "bias": 0.0, "source": 4.0, "other": 1.0}
+    for block, share in expected.items():
+        assert figures[f"share_{block}_pct"] == [pytest.approx(share, abs=1e-6)]
+
+
+def test_channel_noise_flicker_known_answer(tmp_path):
+    # a density squared of A/f integrates to A ln(stop/start)
+    level = 1e-12
+    write_channel_noise(tmp_path, {"n.xdut.xotaq.x3.nsg13_hv_pmos": {"flicker": np.sqrt(level / NOISE_FREQUENCY)}})
+    code, figures = run_post("channel_noise", tmp_path)
+    assert code == 0
+    assert figures["in_10hz_nv"] == [pytest.approx(math.sqrt(level / 10.0) * 1e9, rel=1e-6)]
+    assert figures["in_300hz_uv"] == [pytest.approx(math.sqrt(level * math.log(3000.0)) * 1e6, rel=1e-3)]
+    assert figures["in_2khz_uv"] == [pytest.approx(math.sqrt(level * math.log(20000.0)) * 1e6, rel=1e-3)]
+    assert figures["share_otaq_pct"] == [pytest.approx(100.0, abs=1e-6)]
+
+
+def test_channel_noise_reads_columns_by_name(tmp_path):
+    write_channel_noise(tmp_path, WHITE_CHANNEL, gain=0.5)
+    onoise = np.full_like(NOISE_FREQUENCY, 100e-9)
+    write_wrdata(tmp_path / "channel_noise.dat", ["frequency", "onoise", "inoise"],
+                 [NOISE_FREQUENCY, onoise, 2 * onoise])
+    code, figures = run_post("channel_noise", tmp_path)
+    assert code == 0
+    assert figures["in_10hz_nv"] == [pytest.approx(200.0, rel=1e-6)]
+
+
+@pytest.mark.parametrize("fault", ["swapped", "renamed", "fewer points"])
+def test_channel_noise_wrong_column_fails(tmp_path, fault):
+    write_channel_noise(tmp_path, WHITE_CHANNEL, gain=0.5)
+    onoise = np.full_like(NOISE_FREQUENCY, 100e-9)
+    names = ["frequency", "inoise", "onoise"]
+    columns = [NOISE_FREQUENCY, 2 * onoise, onoise]
+    if fault == "swapped":
+        columns = [NOISE_FREQUENCY, onoise, 2 * onoise]
+    elif fault == "renamed":
+        names = ["frequency", "inoise_spectrum", "onoise"]
+    else:
+        columns = [column[::2] for column in columns]
+    write_wrdata(tmp_path / "channel_noise.dat", names, columns)
+    code, figures = run_post("channel_noise", tmp_path)
+    assert code != 0
+    assert figures == {}
+
+
+def test_channel_noise_short_sweep_fails(tmp_path):
+    frequency = np.logspace(-1, 3, 201)
+    write_channel_noise(tmp_path, {"rsp": {"thermal": np.full_like(frequency, 20e-9)}}, frequency=frequency)
+    code, figures = run_post("channel_noise", tmp_path)
+    assert code != 0
+    assert figures == {}
+
+
+@pytest.mark.parametrize("density", [np.nan, -1e-9])
+def test_channel_noise_negative_device_fails(tmp_path, density):
+    # a fully-on thick-oxide switch can get negative thermal noise, which
+    # leaves its own density nan and the total finite but low
+    write_channel_noise(tmp_path, WHITE_CHANNEL)
+    onoise = np.full_like(NOISE_FREQUENCY, 100e-9)
+    switch = np.full_like(NOISE_FREQUENCY, density)
+    write_rawfile(tmp_path / "channel_noise_devices.raw",
+                  ["inoise_spectrum", "onoise_rsp", "onoise_n.xdut.xbias.xgs.nsg13_hv_pmos",
+                   "onoise_n.xdut.xbias.xgs.nsg13_hv_pmos_idid", "onoise_spectrum"],
+                  [onoise, onoise, switch, switch, onoise])
+    code, figures = run_post("channel_noise", tmp_path)
+    assert code != 0
+    assert figures == {}
+
+
+def test_channel_noise_devices_must_add_up(tmp_path):
+    write_channel_noise(tmp_path, WHITE_CHANNEL)
+    onoise = np.full_like(NOISE_FREQUENCY, 100e-9)
+    write_rawfile(tmp_path / "channel_noise_devices.raw",
+                  ["inoise_spectrum", "onoise_rsp", "onoise_spectrum"], [onoise, 0.5 * onoise, onoise])
+    code, figures = run_post("channel_noise", tmp_path)
+    assert code != 0
+    assert figures == {}
+
+
+@pytest.mark.parametrize("missing", ["channel_noise.dat", "channel_noise_devices.raw"])
+def test_channel_noise_missing_record_fails(tmp_path, missing):
+    write_channel_noise(tmp_path, WHITE_CHANNEL)
+    (tmp_path / missing).unlink()
+    code, figures = run_post("channel_noise", tmp_path)
+    assert code != 0
+    assert figures == {}
+
+
+@pytest.mark.parametrize("garbled", ["channel_noise.dat", "channel_noise_devices.raw"])
+def test_channel_noise_garbled_record_fails(tmp_path, garbled):
+    write_channel_noise(tmp_path, WHITE_CHANNEL)
+    if garbled == "channel_noise.dat":
+        (tmp_path / garbled).write_text((CASES / "noise_garbled.dat").read_text())
+    else:
+        raw = tmp_path / garbled
+        raw.write_bytes(raw.read_bytes()[:-100])
+    code, figures = run_post("channel_noise", tmp_path)
+    assert code != 0
+    assert figures == {}

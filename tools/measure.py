@@ -112,6 +112,16 @@ def thd_dbc(t, v, freq, periods):
     return 20.0 * math.log10(max(distortion / fundamental, 1e-15))
 
 
+def harmonic_levels_dbc(t, v, freq, periods, highest):
+    """Level of each harmonic 2 to highest against the fundamental, in dBc."""
+    if highest is None or int(highest) != highest or highest < 2:
+        raise ValueError("highest must be a whole number of at least 2")
+    amplitudes = _harmonics(t, v, freq, periods, range(1, int(highest) + 1))
+    if amplitudes[0] <= 0.0:
+        raise ValueError(f"no component at {freq:g} Hz")
+    return [20.0 * math.log10(max(a / amplitudes[0], 1e-15)) for a in amplitudes[1:]]
+
+
 def tone_amplitude(t, v, freq, periods):
     """Amplitude of the component at freq over the last whole periods."""
     return _harmonics(t, v, freq, periods, [1])[0]

@@ -1,0 +1,615 @@
+figgmclowpass datasheet
+=======================
+
+figgmclowpass is a fully differential second-order low-pass channel for
+slow sensors on IHP SG13G2. It band-limits a bridge or electrochemical sensor
+ahead of a SAR ADC with a Butterworth response near 292 Hz, draws 1.17 uA
+from a 3.0 to 3.6 V supply, and takes a differential input of 1 Vpp at a
+common mode of 1.5 V. Its four OTAs are PMOS stages degenerated at their
+sources by megohm rhigh and rppd resistors and at their wells by the other
+source, so their transconductance stays within 5% of its peak over more than
+1 V of differential input. It powers down to under 1 nA and wakes to a
+defined state in under 6 ms.
+
+Every figure below names the run that made it and says whether it comes from
+the schematic, from the extracted OTA cores (ext: ota and ota_in as extracted
+from their layouts, capacitance only, every other cell from its schematic) or
+from the Verilog-A model fitted to the extracted cores.
+
+Block diagram
+-------------
+
+::
+
+               +-------+  node 1 (v1p/v1n)       +-------+  node 2 (outp/outn)
+   inp/inn --->| OTA 1 |--+---------+----------->| OTA 2 |--+---------+---> clamp ---> ADC
+               +-------+  |  C1     |            +-------+  |  C2     |
+               (ota_in)   |  40 pF  +-- OTA Q     (ota)     |  56 pF  |
+                          |  CMFB 1 |   (ota)               |  CMFB 2 |
+                          +---------+<------ OTA 3 <--------+---------+
+                                            (ota)
+   bias (beta multiplier, start-up, mirror) ---> vbp, vbn of every OTA and CMFB
+   enable (en) ---> bias gating, CMFB gating, node 1 and node 2 grounded in power-down
+
+OTA 1 turns the input into a current on node 1, whose capacitance C1 and the
+damping OTA Q make the first integrator. OTA 2 integrates node 1 onto node 2,
+and OTA 3 feeds node 2 back onto node 1. Each node has its own common-mode
+loop, which senses the node through two 33 Mohm rhigh resistors and trims
+the OTAs' loads so that the node sits at vcm.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - inp, inn
+     - input
+     - differential input, common mode at vcm, 1 Vpp differential full scale
+   * - vcm
+     - input
+     - 1.5 V common-mode reference, drawing only gate current
+   * - en
+     - input
+     - high enables, CMOS levels of vdd
+   * - outp, outn
+     - output
+     - differential output at the vcm common mode, for the ADC's 2 pF a side
+   * - vdd, vss
+     - supply
+     - 3.0 to 3.6 V, 0 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - range
+   * - supply
+     - 3.0 to 3.6 V
+   * - temperature
+     - 0 to 70 C
+   * - input common mode
+     - 1.5 V, the figures hold within 0.2 V of it (Linearity)
+   * - sensor source resistance
+     - 10 kohm a side, as in every bench
+   * - load
+     - the ADC's sampling capacitors, 2 pF a side, switched at up to 4 kS/s
+
+The corners are tt (typical, 3.3 V, 27 C), slow (ss transistors, wcs
+passives, 3.0 V, 0 C) and fast (ff transistors, bcs passives, 3.6 V, 70 C).
+Sign-off also judges ss_bcs (ss transistors, bcs passives, 3.0 V, 0 C).
+
+Characteristics
+---------------
+
+.. list-table:: Every row at tt, slow and fast (signoff run signoff/channel.toml; ext = extracted OTAs)
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - slow
+     - fast
+     - from
+     - bench
+   * - OTA linear range (V)
+     - at least 0.8 (1.0 stretch)
+     - 1.238
+     - 1.336
+     - 1.124
+     - ext
+     - ota_dc
+   * - cutoff (Hz)
+     - 200 to 450
+     - 291.5
+     - 210.5
+     - 428.9
+     - ext
+     - channel_ac
+   * - peaking (dB)
+     - at most 1
+     - 0.000
+     - 0.0004
+     - 0.000
+     - ext
+     - channel_ac
+   * - passband gain at 50 Hz (dB)
+     - -1 to 1 at tt
+     - 0.017
+     -
+     -
+     - ext
+     - channel_tran
+   * - alias rejection at 4 kHz (dB)
+     - at least 30
+     - 45.6
+     - 51.3
+     - 38.7
+     - ext
+     - channel_tran
+   * - THD, 1 Vpp at 50 Hz (dBc)
+     - at most -36 at tt
+     - -55.8
+     -
+     -
+     - ext
+     - channel_thd
+   * - THD, 1 Vpp at 50 Hz, model (dBc)
+     - at most -36
+     - -55.83
+     - -55.68
+     - -55.91
+     - model
+     - model
+   * - model cutoff against the transistors' (%)
+     - at most 5
+     - 0.163
+     - 0.151
+     - 0.182
+     - model and ext
+     - model
+   * - offset sigma, 30 samples (mV)
+     - at most 10
+     - 4.88 (sch 4.47)
+     -
+     -
+     - ext
+     - channel_offset
+   * - supply current (uA)
+     - at most 2 at tt
+     - 1.169
+     -
+     -
+     - ext
+     - channel_supply
+   * - power-down current (nA)
+     - at most 20 at fast
+     -
+     -
+     - 0.117
+     - ext
+     - channel_pd
+   * - wake-up (ms)
+     - at most 10
+     - 3.74
+     - 5.15
+     - 2.54
+     - ext
+     - channel_wake
+   * - output common mode after wake-up (V)
+     - 1.45 to 1.55
+     - 1.479
+     - 1.477
+     - 1.479
+     - ext
+     - channel_wake
+   * - differential output after wake-up, 0.4 V in (V)
+     - 0.36 to 0.44
+     - 0.401
+     - 0.407
+     - 0.391
+     - ext
+     - channel_wake
+   * - common-mode loop 1 phase margin (deg)
+     - at least 45
+     - 68.2
+     - 71.3
+     - 63.5
+     - ext
+     - cmfb_loop
+   * - common-mode loop 2 phase margin (deg)
+     - at least 45
+     - 79.9
+     - 80.9
+     - 78.5
+     - ext
+     - cmfb_loop
+   * - bias start-up (us)
+     - at most 1000
+     - 150.0
+     - 161.0
+     - 144.2
+     - ext
+     - bias_start
+   * - bias current after start-up (nA)
+     - 50 to 150
+     - 99.8
+     - 82.6
+     - 127.4
+     - ext
+     - bias_start
+   * - bias start-up at 0 / 70 C (us)
+     - at most 1000
+     - 146.4 / 155.7
+     - 161.0 / 171.7
+     - 135.0 / 144.2
+     - ext
+     - bias_start
+   * - bias current at 0 / 70 C (nA)
+     - 50 to 150
+     - 90.5 / 114.9
+     - 82.6 / 104.9
+     - 100.4 / 127.4
+     - ext
+     - bias_start
+   * - gain into the switched ADC load (dB)
+     - -1 to 1
+     - -0.412
+     - -0.476
+     - -0.490
+     - ext
+     - adc_load
+   * - output common mode, switched load (V)
+     - 1.45 to 1.55
+     - 1.482
+     - 1.482
+     - 1.481
+     - ext
+     - adc_load
+   * - overload recovery (ms)
+     - at most 10
+     - 5.72
+     - 8.05
+     - 3.72
+     - ext
+     - overload
+   * - output common mode after overload (V)
+     - 1.45 to 1.55
+     - 1.479
+     - 1.477
+     - 1.479
+     - ext
+     - overload
+
+Rows with one corner are specified at that corner only. Every row also holds
+at ss_bcs, the fourth sign-off corner: 1.112 V of linear range, 388.4 Hz,
+alias rejection 40.5 dB, model THD -55.47 dBc with 0.181% of cutoff error,
+wake-up 2.82 ms, phase margins 64.9 and 78.8 degrees, bias start-up
+161.7 us to 102.0 nA, ADC-load gain -0.387 dB and overload recovery 4.15 ms.
+The offset figure is judged on the extracted OTAs; the schematic figure
+beside it is from signoff sim with ``--schematic``. Over 200 samples the
+sigma is 4.87 mV (``make mismatch``).
+
+Frequency response
+------------------
+
+.. image:: response.png
+   :width: 80%
+
+The differential response at tt, slow and fast, drawn by ``doc/plot.py``
+from the channel_ac records of signoff run signoff/channel.toml (extracted
+OTAs). The cutoff moves with the rhigh sheet resistance and the cmim
+capacitance, 210 Hz at slow and 429 Hz at fast, with no peaking at any
+corner. The modelled channel's response lies within 0.2% of it in cutoff.
+
+OTA transconductance
+--------------------
+
+.. image:: gm.png
+   :width: 80%
+
+gm against differential input of ota and ota_in with their outputs held at
+1.5 V, drawn from the ota_dc records of the same run (extracted). ota_in is
+ota with a shorter degeneration and 15% more current, so G1 is 1.22 times G
+and the passband gain is near 0 dB.
+
+Linearity
+---------
+
+.. image:: thd.png
+   :width: 80%
+
+THD of the differential output against the input amplitude and against the
+input common mode, and the harmonics of a long run at 1 Vpp, from the model
+(``make linearity``: the model_linearity bench of ``records/channel.toml``
+at each corner, refitted there to the extracted OTAs). gm/gm0 is the
+describing-function gm of ota_in at the amplitude it sees, against its
+small-signal gm. The tables are written by ``tools/linearity.py``.
+
+.. linearity table start
+
+.. list-table::
+   :header-rows: 1
+
+   * - input (Vpp)
+     - THD (dBc) tt
+     - gm/gm0 tt
+     - THD (dBc) slow
+     - gm/gm0 slow
+     - THD (dBc) fast
+     - gm/gm0 fast
+   * - 0.1
+     - -96.6
+     - 0.9999
+     - -96.3
+     - 0.9999
+     - -97.0
+     - 0.9999
+   * - 0.2
+     - -84.5
+     - 0.9997
+     - -84.3
+     - 0.9998
+     - -84.8
+     - 0.9997
+   * - 0.4
+     - -72.4
+     - 0.9989
+     - -72.1
+     - 0.9990
+     - -72.6
+     - 0.9986
+   * - 0.6
+     - -65.2
+     - 0.9975
+     - -65.0
+     - 0.9978
+     - -65.4
+     - 0.9969
+   * - 0.8
+     - -60.0
+     - 0.9954
+     - -59.8
+     - 0.9961
+     - -60.1
+     - 0.9943
+   * - 1
+     - -55.8
+     - 0.9927
+     - -55.7
+     - 0.9938
+     - -55.9
+     - 0.9910
+   * - 1.2
+     - -52.3
+     - 0.9893
+     - -52.2
+     - 0.9909
+     - -52.3
+     - 0.9867
+   * - 1.4
+     - -49.2
+     - 0.9850
+     - -49.2
+     - 0.9873
+     - -49.1
+     - 0.9813
+
+.. list-table::
+   :header-rows: 1
+
+   * - input common mode (V)
+     - THD (dBc) tt
+     - gain (dB) tt
+     - THD (dBc) slow
+     - gain (dB) slow
+     - THD (dBc) fast
+     - gain (dB) fast
+   * - 1.30
+     - -55.8
+     - 0.020
+     - -55.7
+     - 0.124
+     - -55.9
+     - -0.209
+   * - 1.40
+     - -55.8
+     - 0.020
+     - -55.7
+     - 0.124
+     - -55.9
+     - -0.208
+   * - 1.50
+     - -55.8
+     - 0.020
+     - -55.7
+     - 0.125
+     - -55.9
+     - -0.208
+   * - 1.60
+     - -55.8
+     - 0.021
+     - -55.7
+     - 0.125
+     - -55.9
+     - -0.207
+   * - 1.70
+     - -55.8
+     - 0.021
+     - -55.7
+     - 0.125
+     - -55.9
+     - -0.207
+
+.. list-table::
+   :header-rows: 1
+
+   * - harmonic
+     - frequency (Hz)
+     - level tt (dBc)
+     - level slow (dBc)
+     - level fast (dBc)
+   * - 2
+     - 100
+     - -169.6
+     - -165.5
+     - -164.4
+   * - 3
+     - 150
+     - -55.8
+     - -55.7
+     - -55.9
+   * - 4
+     - 200
+     - -176.8
+     - -176.3
+     - -181.2
+   * - 5
+     - 250
+     - -89.5
+     - -93.2
+     - -87.5
+   * - 6
+     - 300
+     - -185.8
+     - -190.1
+     - -183.6
+   * - 7
+     - 350
+     - -129.5
+     - -136.2
+     - -122.8
+   * - 8
+     - 400
+     - -186.6
+     - -194.0
+     - -183.1
+   * - 9
+     - 450
+     - -145.5
+     - -159.0
+     - -140.2
+
+.. linearity table end
+
+THD rises by about 12 dB for each doubling of the amplitude, as a third
+harmonic does, from -97 dBc at 0.1 Vpp to -49 dBc at 1.4 Vpp, and the
+corners differ by less than 0.5 dB. At 1 Vpp the model gives -55.83 dBc at
+tt where the transistor channel gives -55.8 dBc (channel_thd). The model
+makes no even harmonic, since it carries no mismatch, so the even orders in
+the spectrum are the numerical floor of the run. Over 0.2 V of input common
+mode either way the THD and the gain stay put: the block runs of the fit
+scale ota_in's current by less than 0.01% over that span. Effects of the
+input common mode that the block runs with held outputs do not show are not
+in these figures.
+
+Noise
+-----
+
+.. image:: noise.png
+   :width: 80%
+
+The noise is an estimate from a .noise analysis of the transistor channel at
+tt with the extracted OTAs (the channel_noise bench of
+``records/channel.toml``, ``make records``), with the 10 kohm sensor
+resistors a side and the ADC's 2 pF a side, solved without KLU. It is
+referred to the differential input through the channel's own response, and
+every integral starts at 0.1 Hz. The kit's rhigh and rppd resistors make
+their full thermal noise in ngspice's .noise: a 1.08 Mohm rhigh and a
+0.324 Mohm rppd each give 1.000 times sqrt(4kTR) (the resistor_noise bench
+of the same configuration). Sign-off judges none of these figures.
+
+.. list-table:: Noise at tt, extracted OTAs (estimate from .noise)
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - input-referred density at 10 Hz
+     - 6.5 uV/rtHz
+   * - input-referred density at 100 Hz
+     - 2.8 uV/rtHz
+   * - input-referred noise, 0.1 Hz to 300 Hz
+     - 70 uVrms
+   * - input-referred noise, 0.1 Hz to 2 kHz
+     - 207 uVrms
+   * - differential output noise, 0.1 Hz to 2 kHz
+     - 72 uVrms
+
+Most of the input-referred noise to 2 kHz lies above the cutoff, where the
+gain falls, so the output figure is the one the ADC sees. Flicker noise of
+the long current-source stacks gives about two thirds of the output noise:
+the tail stacks of the four OTAs give 44% and the fixed load stacks 30%, the
+input pairs 10%, the degeneration resistors 8% and the trim loads 7%. By
+block, OTA 2 gives 35%, OTA 1 24%, and OTA Q and OTA 3 20% each. The sensor
+resistors, the common-mode loops and the bias give less than 1% together.
+Starting the integral to 300 Hz at 1 Hz gives 60 uVrms.
+
+Wake-up and power-down
+----------------------
+
+.. image:: wakeup.png
+   :width: 80%
+
+The wake-up with a 0.4 V differential input from the enable edge at 100 us
+(channel_wake of signoff run signoff/channel.toml, tt, extracted), and a
+power-down after the channel has settled, with the supply current (the
+channel_sleep bench of ``records/channel.toml`` at tt, extracted,
+``make records``). In power-down the bias and the common-mode loops are
+gated off and both integrator nodes are grounded, so the channel wakes from
+the same state every time.
+
+Offset
+------
+
+.. image:: offset.png
+   :width: 60%
+
+The input-referred offset of the 30 fixed-seed mismatch samples at tt that
+sign-off judges (channel_offset of signoff run signoff/channel.toml,
+extracted). Over 200 samples (``make mismatch``) the sigma is 4.87 mV, with
+a 95% interval of 4.44 to 5.41 mV.
+
+Layout
+------
+
+.. image:: ota_layout.png
+   :width: 45%
+
+.. image:: ota_in_layout.png
+   :width: 45%
+
+The OTA cores ota (108.7 x 158.9 um) and ota_in (108.7 x 150.9 um), drawn
+by ``layout/ota.py`` from the kit's PCells, with zero DRC errors and an LVS
+match (signoff run signoff/ota.toml). The integrator arrays cap_array1
+(569.2 x 104.7 um) and cap_array2 (664.4 x 100.7 um) are drawn by
+``layout/caps.py`` and pass the same checks in signoff run
+signoff/caps.toml.
+
+Overload
+--------
+
+.. image:: overload.png
+   :width: 80%
+
+inp driven to vdd and inn to ground through the sensor resistance for 20 ms
+after wake-up, then released to a 0.1 V differential input (overload of
+signoff run signoff/channel.toml, tt, extracted). The output clamp holds
+both outputs within the rails, and the channel recovers within 5.72 ms
+at tt and 8.05 ms at slow, the slowest corner.
+
+ADC switched load
+-----------------
+
+.. image:: adc_load.png
+   :width: 80%
+
+The channel into the ADC's 2 pF a side, switched by sg13_hv transmission
+gates at 4 kS/s, tracking for half of each period and reset to vcm for the
+other half, with a 0.4 Vpp 50 Hz input (adc_load of signoff run
+signoff/channel.toml, tt, extracted). The held samples carry the tone with a
+gain of -0.41 dB at tt, and of -0.49 dB at fast.
+
+Corner crossings
+----------------
+
+Outside sign-off, ``make crossings`` runs each block's shortest bench at the
+crossings of process, passives, supply and temperature that the operating
+conditions allow (doc/design.rst). Every row holds there. The cutoff keeps
+5.2% to its floor and 4.7% to its ceiling, and the lowest OTA linear range is
+1.059 V, with ff transistors and bcs passives at 0 C and 3.6 V.
+
+Behavioural model
+-----------------
+
+``model/ota.va`` models one OTA cell for OpenVAF, fitted per corner by
+``model/fit.py`` to block runs of the extracted cores. It leaves out noise,
+mismatch, power-down, the current beyond 0.8 V of differential input and
+the dependence on the output common mode, so wake-up, power-down and
+overload must be run on the transistors. The README shows how to use it in
+a deck of one's own.

@@ -1,0 +1,457 @@
+#!/usr/bin/env python3
+"""Fits model/ota.va to block simulations of ota and ota_in at one corner.
+
+    python3 model/fit.py [--out DIR]
+
+Runs inside a signoff command bench, which sets SIGNOFF_HEADER (models,
+temperature, vdd and vcm of the corner), SIGNOFF_NETLIST (the cells) and
+SIGNOFF_DIR. Writes DIR/ota_model.spice, the model cards and the wrappers
+ota_model and ota_in_model with the pins of the cells, and prints the fitted
+figures. A run that fails, a fit that does not converge or one whose
+residual passes its bound exits non-zero.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import measure  # noqa: E402
+
+CELLS = ("ota", "ota_in")
+SWEEP = 0.8
+STEP = 0.01
+COMMON_MODE_SHIFT = 0.2
+VCMFB_RANGE = (0.3, 1.5)
+OUTPUT_SWING = 0.2
+FREQUENCY = 1e3
+
+# bounds on what the fit may leave
+CURRENT_RESIDUAL = 0.005
+GM_RESIDUAL = 0.01
+ITERATIONS = 200
+CONVERGED = 1e-6
+# an rms residual far below what ngspice's reltol of 1e-4 resolves
+FLOOR = 1e-5
+SHARPNESS = (1.0, 30.0)
+# slope of the fitted current, against a1, below which it counts as falling
+FALLING = 1e-3
+
+
+class FitError(Exception):
+    pass
+
+
+# ngspice runs
+
+DECK_HEAD = """\
+model_fit: block runs of ota and ota_in for the model
+.include "{header}"
+.include "{netlist}"
+
+* supply, enable and bias as in the channel
+vdd vdd 0 {{vdd}}
+ven ensrc 0 {{vdd}}
+ren ensrc en 10k
+xenable en enb enbuf vdd 0 enable
+xbias enbuf enb vbp vbn vdd 0 bias
+
+* inputs about vic through 10 kohm a side
+vid vid 0 dc 0 ac 0
+vic vic 0 {{vcm}}
+bip sp 0 v=v(vic)+v(vid)/2
+bin sn 0 v=v(vic)-v(vid)/2
+
+* outputs held at vcm plus and minus vod/2
+vod vod 0 dc 0 ac 0
+"""
+
+DECK_CELL = """\
+rsp_{cell} sp inp_{cell} 10k
+rsn_{cell} sn inn_{cell} 10k
+vcp_{cell} cp_{cell} 0 {{vcm}}
+ehp_{cell} hp_{cell} cp_{cell} vod 0 0.5
+vcn_{cell} cn_{cell} 0 {{vcm}}
+ehn_{cell} hn_{cell} cn_{cell} vod 0 -0.5
+vcf_{cell} cf_{cell} 0 {vcmfb}
+x_{cell} inp_{cell} inn_{cell} hp_{cell} hn_{cell} vbp vbn cf_{cell} vdd 0 {cell}
+"""
+
+# the gigaohm stack nodes need a path to ground to solve at the slow corner,
+# as in ota_dc; 1 Tohm carries 3 pA at most against 100 nA a side
+DECK_OPTIONS = """\
+.option rshunt=1e12
+.option reltol=1e-4
+"""
+
+
+def currents(cell):
+    return f"i(vcp_{cell}) i(vcn_{cell})"
+
+
+def deck_balance(header, netlist):
+    """vcmfb of each cell swept with the inputs and outputs at vcm."""
+    text = DECK_HEAD.format(header=header, netlist=netlist)
+    text += "".join(DECK_CELL.format(cell=cell, vcmfb=0.9) for cell in CELLS)
+    text += DECK_OPTIONS
+    text += "\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    for cell in CELLS:
+        text += f"dc vcf_{cell} {VCMFB_RANGE[0]} {VCMFB_RANGE[1]} 5m\n"
+        text += f"wrdata balance_{cell}.dat {currents(cell)}\n"
+    text += ".endc\n.end\n"
+    return text
+
+
+def deck_curves(header, netlist, vcm, balance):
+    """Output current against differential input at three input common
+    modes, output conductance, and input and output admittance."""
+    text = DECK_HEAD.format(header=header, netlist=netlist)
+    text += "".join(DECK_CELL.format(cell=cell, vcmfb=f"{balance[cell]:.6f}") for cell in CELLS)
+    text += DECK_OPTIONS
+    both = " ".join(currents(cell) for cell in CELLS)
+    levels = [vcm - COMMON_MODE_SHIFT, vcm, vcm + COMMON_MODE_SHIFT]
+    text += "\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    for number, level in enumerate(levels):
+        text += f"alter vic dc = {level:.4f}\n"
+        text += f"dc vid {-SWEEP} {SWEEP} {STEP}\n"
+        text += f"wrdata curve_{number}.dat {both}\n"
+    text += f"alter vic dc = {vcm:.4f}\n"
+    text += f"dc vod {-OUTPUT_SWING} {OUTPUT_SWING} {OUTPUT_SWING / 10}\n"
+    text += f"wrdata output.dat {both}\n"
+    text += "alter @vid[acmag] = 1\n"
+    text += f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n"
+    inputs = " ".join(f"iin_{cell}" for cell in CELLS)
+    for cell in CELLS:
+        text += f"let iin_{cell} = (v(sp)-v(inp_{cell}))/10k\n"
+    text += f"wrdata input_ac.dat {inputs}\n"
+    text += "alter @vid[acmag] = 0\n"
+    text += "alter @vod[acmag] = 1\n"
+    text += f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n"
+    text += f"wrdata output_ac.dat {both}\n"
+    text += ".endc\n.end\n"
+    return text
+
+
+FAILURES = re.compile(r"(?im)^\s*(error\b|.*simulation\(s\) aborted|.*timestep too small|.*singular matrix)")
+
+
+def run(deck, folder, name):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    failure = FAILURES.search(log.read_text(errors="replace"))
+    if done.returncode != 0 or failure:
+        reason = failure.group(0).strip() if failure else f"exit status {done.returncode}"
+        raise FitError(f"ngspice on {path.name}: {reason}, see {log}")
+
+
+# fitting
+
+def knee(u, sharpness):
+    """u / (1 + |u|^m)^(1/m): linear at small u, bent into the limit 1 with a
+    knee that sharpens as m grows."""
+    return u / (1.0 + np.abs(u) ** sharpness) ** (1.0 / sharpness)
+
+
+def shape(vd, isat, sharpness, a1, a3, a5):
+    return isat * knee((a1 * vd + a3 * vd**3 + a5 * vd**5) / isat, sharpness)
+
+
+def _residuals(parameters, vd, current):
+    return shape(vd, *parameters) - current
+
+
+def _jacobian(parameters, vd):
+    isat, sharpness, a1, a3, a5 = parameters
+    u = (a1 * vd + a3 * vd**3 + a5 * vd**5) / isat
+    magnitude = np.abs(u)
+    power = magnitude**sharpness
+    base = 1.0 + power
+    value = knee(u, sharpness)
+    slope = base ** (-(1.0 + sharpness) / sharpness)
+    logs = np.where(magnitude > 0, np.log(np.where(magnitude > 0, magnitude, 1.0)), 0.0)
+    d_sharpness = isat * value * (np.log(base) / sharpness**2 - power * logs / (sharpness * base))
+    return np.column_stack([value - u * slope, d_sharpness, slope * vd, slope * vd**3, slope * vd**5])
+
+
+def slope_at_zero(vd, current):
+    return float(np.interp(0.0, vd, np.gradient(current, vd)))
+
+
+def _least_squares(parameters, x, y, slope):
+    """Levenberg-Marquardt from one start; the error and the parameters, or
+    None where it did not converge."""
+    # the cutoff rests on the slope at zero, so one heavy row holds a1 to it,
+    # and rows on the polynomial's slope keep the current rising everywhere
+    anchor = 10.0 * math.sqrt(x.size)
+    grid = np.linspace(0.0, 1.0, 41)
+
+    def rising(trial):
+        return trial[2] + 3.0 * trial[3] * grid**2 + 5.0 * trial[4] * grid**4
+
+    def residuals(trial):
+        return np.concatenate([_residuals(trial, x, y), [anchor * (trial[2] - slope)],
+                               anchor * np.minimum(rising(trial), 0.0)])
+
+    def allowed(trial):
+        return trial[0] > np.max(np.abs(y)) and SHARPNESS[0] <= trial[1] <= SHARPNESS[1]
+
+    damping = 1e-3
+    error = float(np.sum(residuals(parameters) ** 2))
+    for _ in range(ITERATIONS):
+        falling = (rising(parameters) < 0.0)[:, None]
+        bound = anchor * falling * np.column_stack([0 * grid, 0 * grid, 1 + 0 * grid, 3 * grid**2, 5 * grid**4])
+        matrix = np.vstack([_jacobian(parameters, x), [0.0, 0.0, anchor, 0.0, 0.0], bound])
+        normal = matrix.T @ matrix
+        # a floor on the diagonal keeps a column that vanishes from making it singular
+        diagonal = np.maximum(np.diag(normal), 1e-12 * np.max(np.diag(normal)))
+        step = np.linalg.solve(normal + damping * np.diag(diagonal), -matrix.T @ residuals(parameters))
+        trial = parameters + step
+        trial_error = float(np.sum(residuals(trial) ** 2)) if allowed(trial) else math.inf
+        if trial_error < error:
+            converged = error - trial_error <= CONVERGED * error or trial_error <= FLOOR**2 * x.size
+            parameters, error, damping = trial, trial_error, max(damping / 10.0, 1e-12)
+            if converged:
+                return error, parameters
+        else:
+            # no step, however short, lowers the error: a minimum to rounding
+            damping *= 10.0
+            if damping > 1e12:
+                return error, parameters
+    return None
+
+
+def fit_curve(vd, current):
+    """isat, m and a1 to a5 of i(vd) = isat knee((a1 vd + a3 vd^3 + a5 vd^5)
+    / isat, m) by Levenberg-Marquardt from a few starts, in units scaled to
+    the curve."""
+    vd, current = measure._pair("vd", vd, "current", current, 8)
+    if np.max(current) <= 0 or np.min(current) >= 0:
+        raise FitError("the current does not change sign across the sweep")
+    if current[-1] < current[0]:
+        raise FitError("the current falls with the differential input: the sign is swapped")
+
+    span = float(np.max(np.abs(vd)))
+    scale = float(np.max(np.abs(current)))
+    x = vd / span
+    y = current / scale
+    slope = slope_at_zero(x, y)
+    if slope <= 0:
+        raise FitError("the slope at zero is not positive")
+
+    found = [_least_squares(np.array([limit, sharpness, slope, 0.0, 0.0]), x, y, slope)
+             for limit in (1.05, 1.3, 2.0) for sharpness in (2.0, 4.0, 8.0)]
+    found = [result for result in found if result is not None]
+    if not found:
+        raise FitError(f"the fit did not converge in {ITERATIONS} steps from any start")
+    parameters = min(found, key=lambda result: result[0])[1]
+
+    isat, sharpness, a1, a3, a5 = parameters
+    return np.array([isat * scale, sharpness, a1 * scale / span, a3 * scale / span**3, a5 * scale / span**5])
+
+
+def check_fit(vd, current, parameters):
+    """Largest current residual as a share of the peak current, the error of
+    the fitted gm at zero against the measured one, and the measured gm at
+    zero."""
+    vd, current = measure._pair("vd", vd, "current", current, 8)
+    peak = float(np.max(np.abs(current)))
+    residual = float(np.max(np.abs(shape(vd, *parameters) - current))) / peak
+    gm_zero = slope_at_zero(vd, current)
+    gm_error = abs(parameters[A1] - gm_zero) / gm_zero
+    return residual, gm_error, gm_zero
+
+
+def lowest_slope(parameters, span=SWEEP):
+    """Lowest slope of the fitted polynomial over the range, against a1."""
+    _, _, a1, a3, a5 = parameters
+    vd = np.linspace(0.0, span, 161)
+    return float(np.min(a1 + 3 * a3 * vd**2 + 5 * a5 * vd**4)) / a1
+
+
+def fit_checked(vd, current, label):
+    """fit_curve, failed where the residual or the gm at zero passes its bound."""
+    parameters = fit_curve(vd, current)
+    residual, gm_error, gm_zero = check_fit(vd, current, parameters)
+    if residual > CURRENT_RESIDUAL or gm_error > GM_RESIDUAL:
+        raise FitError(f"{label}: residual {residual:.2%} of the peak current and gm error {gm_error:.2%} "
+                       f"at zero, against {CURRENT_RESIDUAL:.1%} and {GM_RESIDUAL:.1%}")
+    if lowest_slope(parameters) < -FALLING:
+        raise FitError(f"{label}: the fitted current falls within the range")
+    return parameters, (residual, gm_error, gm_zero)
+
+
+def common_mode_scale(vd, currents, parameters):
+    """Factor on the fitted curve that best matches each curve, and the
+    largest residual of each as a share of its peak current."""
+    fitted = shape(np.asarray(vd), *parameters)
+    out = []
+    for current in currents:
+        current = np.asarray(current)
+        if current.shape != fitted.shape:
+            raise FitError("the curves at the input common modes differ in length")
+        factor = float(np.dot(current, fitted) / np.dot(fitted, fitted))
+        out.append((factor, float(np.max(np.abs(factor * fitted - current)) / np.max(np.abs(current)))))
+    return out
+
+
+def describing_gm(parameters, amplitude, points=720):
+    """Fundamental of the output current over the amplitude, for a sine of
+    that peak amplitude at the input, with the model's clamp at the range."""
+    theta = 2.0 * math.pi * (np.arange(points) + 0.5) / points
+    vd = np.clip(amplitude * np.sin(theta), -SWEEP, SWEEP)
+    return float(2.0 / points * np.dot(shape(vd, *parameters), np.sin(theta)) / amplitude)
+
+
+def card_parameters(text, cell):
+    """isat, m and a1 to a5 at the fitted common mode, from the card of cell."""
+    for line in text.splitlines():
+        if line.startswith(f".model {cell}_va "):
+            values = dict(word.split("=", 1) for word in line.split()[3:])
+            try:
+                return np.array([float(values[name]) for name in CARD_NAMES])
+            except (KeyError, ValueError):
+                raise FitError(f"the card of {cell} lacks a number for one of {', '.join(CARD_NAMES)}") from None
+    raise FitError(f"no card of {cell}")
+
+
+def balance_point(vcmfb, common):
+    """vcmfb where the common-mode output current is zero, and -d(icm)/d(vcmfb) there."""
+    vcmfb, common = measure._pair("vcmfb", vcmfb, "common", common, 3)
+    sign = np.sign(common)
+    changes = np.nonzero(sign[:-1] * sign[1:] < 0)[0]
+    if changes.size != 1:
+        raise FitError(f"the common-mode current crosses zero {changes.size} times over vcmfb")
+    k = changes[0]
+    level = measure._crossing(vcmfb[k], vcmfb[k + 1], common[k], common[k + 1])
+    slope = (common[k + 1] - common[k]) / (vcmfb[k + 1] - vcmfb[k])
+    if slope >= 0:
+        raise FitError("the common-mode current rises with vcmfb: the sign is swapped")
+    return level, -slope
+
+
+def quadratic(levels, values):
+    """c0, c1, c2 of a quadratic through three points about the middle one."""
+    shift = np.asarray(levels) - levels[1]
+    return np.polyfit(shift, values, 2)[::-1]
+
+
+# the cards
+
+CARD_NAMES = ("isat", "sharpness", "a1", "a3", "a5")
+OTHER_NAMES = ("cm1", "cm2", "gout", "gcm", "vq", "cin", "cout")
+A1 = CARD_NAMES.index("a1")
+
+
+def cards(fitted, vcm):
+    lines = ["* model cards and wrappers of ota and ota_in, written by model/fit.py"]
+    for cell in CELLS:
+        values = fitted[cell]
+        parameters = [f"vic0={vcm:g}", f"vo0={vcm:g}", f"vfit={SWEEP:g}"]
+        parameters += [f"{name}={values[name]:.6e}" for name in (*CARD_NAMES, *OTHER_NAMES)]
+        lines.append(f".model {cell}_va ota_gm " + " ".join(parameters))
+        lines.append(f".subckt {cell}_model inp inn outp outn vbp vbn vcmfb vdd vss")
+        lines.append(f"n1 inp inn outp outn vcmfb vss {cell}_va")
+        lines.append(f".ends {cell}_model")
+    return "\n".join(lines) + "\n"
+
+
+def read(folder, name):
+    return measure.read_wrdata(folder / name)[1]
+
+
+def fit_cell(folder, cell, vcm, balance):
+    levels = [vcm - COMMON_MODE_SHIFT, vcm, vcm + COMMON_MODE_SHIFT]
+    curves = []
+    for number in range(len(levels)):
+        columns = read(folder, f"curve_{number}.dat")
+        vd = next(iter(columns.values()))
+        curves.append(measure.column(columns, f"i(vcp_{cell})") - measure.column(columns, f"i(vcn_{cell})"))
+    parameters, check = fit_checked(vd, curves[1], f"{cell} at input common mode {vcm:.2f} V")
+
+    # the curve at vcm scaled to the other two, the scale a quadratic in the common mode
+    scales = common_mode_scale(vd, curves, parameters)
+    for level, (_, residual) in zip(levels, scales):
+        if residual > CURRENT_RESIDUAL:
+            raise FitError(f"{cell} at input common mode {level:.2f} V: residual {residual:.2%} of the peak "
+                           f"current on the scaled curve, against {CURRENT_RESIDUAL:.1%}")
+    _, cm1, cm2 = quadratic(levels, [factor / scales[1][0] for factor, _ in scales])
+    values = dict(zip(CARD_NAMES, parameters)) | {"cm1": cm1, "cm2": cm2}
+
+    columns = read(folder, "output.dat")
+    vod = next(iter(columns.values()))
+    differential = measure.column(columns, f"i(vcp_{cell})") - measure.column(columns, f"i(vcn_{cell})")
+    gout = -float(np.polyfit(vod, differential, 1)[0])
+    if gout <= 0:
+        raise FitError(f"{cell}: the output conductance is {gout:.3g} S, not positive")
+
+    omega = 2 * math.pi * FREQUENCY
+    columns = read(folder, "input_ac.dat")
+    cin = float(measure.column(columns, f"iin_{cell}", complex_ok=True)[0].imag) / (omega * 0.5)
+    columns = read(folder, "output_ac.dat")
+    delivered = measure.column(columns, f"i(vcp_{cell})", complex_ok=True)[0]
+    cout = -float(delivered.imag) / (omega * 0.5)
+    if cin <= 0 or cout <= 0:
+        raise FitError(f"{cell}: input or output capacitance not positive ({cin:.3g}, {cout:.3g} F)")
+
+    values |= {"gout": gout, "gcm": balance[cell][1], "vq": balance[cell][0], "cin": cin, "cout": cout}
+    return values, check
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
+    arguments = parser.parse_args()
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not (header and netlist and arguments.out and os.environ.get("SIGNOFF_VCM")):
+        print("SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VCM and an output folder are needed", file=sys.stderr)
+        return 2
+    vcm = float(os.environ["SIGNOFF_VCM"])
+    folder = Path(arguments.out) / "fit"
+    folder.mkdir(parents=True, exist_ok=True)
+
+    try:
+        run(deck_balance(header, netlist), folder, "balance")
+        balance = {}
+        for cell in CELLS:
+            columns = read(folder, f"balance_{cell}.dat")
+            vcmfb = next(iter(columns.values()))
+            common = (measure.column(columns, f"i(vcp_{cell})") + measure.column(columns, f"i(vcn_{cell})")) / 2
+            balance[cell] = balance_point(vcmfb, common)
+        run(deck_curves(header, netlist, vcm, {cell: balance[cell][0] for cell in CELLS}), folder, "curves")
+        fitted = {}
+        for cell in CELLS:
+            fitted[cell], (residual, gm_error, gm_zero) = fit_cell(folder, cell, vcm, balance)
+            values = fitted[cell]
+            print(f"{cell}_gm_ns = {values['a1'] * 1e9:.4f}")
+            print(f"{cell}_sharpness = {values['sharpness']:.4f}")
+            print(f"{cell}_isat_na = {values['isat'] * 1e9:.4f}")
+            print(f"{cell}_cm1_per_v = {values['cm1']:.5f}")
+            print(f"{cell}_residual_pct = {residual * 100:.4f}")
+            print(f"{cell}_gm_error_pct = {gm_error * 100:.4f}")
+            print(f"{cell}_gout_ns = {values['gout'] * 1e9:.5f}")
+            print(f"{cell}_vq_v = {values['vq']:.5f}")
+            print(f"{cell}_gcm_ns = {values['gcm'] * 1e9:.4f}")
+            print(f"{cell}_cin_ff = {values['cin'] * 1e15:.3f}")
+            print(f"{cell}_cout_ff = {values['cout'] * 1e15:.3f}")
+    except (FitError, ValueError) as error:
+        print(f"model fit: {error}", file=sys.stderr)
+        return 1
+
+    (Path(arguments.out) / "ota_model.spice").write_text(cards(fitted, vcm))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -51,8 +51,8 @@ simulated with the kit's junction areas and the estimated wire loads of
 | wake_final_vdiff (V) | 0.36 to 0.44 | 0.401 | 0.401 | 0.407 | 0.407 | 0.391 | 0.391 | channel_wake |
 | passband_gain (dB) | -1 to 1 at tt | 0.017 | 0.017 | 0.122 (a) | | -0.210 (a) | | channel_tran |
 | alias_rejection (dB) | at least 30 | 45.6 | 45.6 | 51.3 | 51.3 | 38.6 | 38.7 | channel_tran |
-| cmfb1_phase_margin (deg) | at least 45 | 69.2 | 68.7 | 72.1 | 71.8 | 64.7 | 64.2 | cmfb_loop |
-| cmfb2_phase_margin (deg) | at least 45 | 80.2 | 80.1 | 81.1 | 81.1 | 78.8 | 78.7 | cmfb_loop |
+| cmfb1_phase_margin (deg) | at least 45 | 68.7 | 68.2 | 71.7 | 71.3 | 64.1 | 63.5 | cmfb_loop |
+| cmfb2_phase_margin (deg) | at least 45 | 80.0 | 79.9 | 81.0 | 80.9 | 78.7 | 78.5 | cmfb_loop |
 | bias_startup (us) | at most 1000 | 148.6 | 150.0 | 159.0 | 161.0 | 142.6 | 144.2 | bias_start |
 | bias_final_current (nA) | 50 to 150 | 99.8 | 99.8 | 82.6 | 82.6 | 127.4 | 127.4 | bias_start |
 | bias_startup_temp_ends (us), 0 / 70 C | at most 1000 | 145.0 / 154.0 | 146.4 / 155.7 | 159.0 / 169.3 | 161.0 / 171.7 | 133.7 / 142.6 | 135.0 / 144.2 | bias_start |
@@ -61,29 +61,38 @@ simulated with the kit's junction areas and the estimated wire loads of
 | adc_load_final_cm (V) | 1.45 to 1.55 | 1.482 | 1.482 | 1.482 | 1.482 | 1.481 | 1.481 | adc_load |
 | overload_recovery (ms) | at most 10 | 5.71 | 5.72 | 8.05 | 8.05 | 3.71 | 3.72 | overload |
 | overload_final_cm (V) | 1.45 to 1.55 | 1.479 | 1.479 | 1.477 | 1.477 | 1.479 | 1.479 | overload |
-| thd_model (dBc) | at most -36 | pending | | pending | | pending | | model, not built |
-| model_cutoff_agreement (%) | at most 5 | pending | | pending | | pending | | model, not built |
+| thd_model (dBc) | at most -36 | | -55.83 (m) | | -55.68 (m) | | -55.91 (m) | model |
+| model_cutoff_agreement (%) | at most 5 | | 0.163 (m) | | 0.151 (m) | | 0.182 (m) | model |
 
 (a) Printed by `signoff sim`, at a corner the row does not judge. (c) From
-`signoff run signoff/ota.toml`, the OTAs alone, extracted.
+`signoff run signoff/ota.toml`, the OTAs alone, extracted. (m) The
+Verilog-A model fitted at that corner to the extracted OTAs, by the model
+bench of `signoff run signoff/channel.toml`, which also runs the transistor
+channel's AC for the cutoff it is compared with.
 
 At ss_bcs, extracted (`signoff run signoff/channel.toml`): linear range
 1.112 V, cutoff 388.4 Hz, peaking 0.000 dB, wake-up 2.82 ms with final common
 mode 1.481 V and differential output 0.397 V, alias rejection 40.5 dB, phase
-margins 65.5 and 79.0 degrees, bias start-up 161.7 us to 102.0 nA (170.0 us to
+margins 64.9 and 78.8 degrees, bias start-up 161.7 us to 102.0 nA (170.0 us to
 129.5 nA at 70 C), ADC-load gain -0.387 dB with final common mode 1.483 V,
-overload recovery 4.15 ms with final common mode 1.481 V. The linear range
-there is the lowest of the four sign-off corners.
+overload recovery 4.15 ms with final common mode 1.481 V, and from the model
+-55.47 dBc of THD with a cutoff 0.181% from the transistors'. The linear
+range there is the lowest of the four sign-off corners.
 
 The 30-sample offset is one draw of a spread: over 200 samples at tt
 (`make mismatch`, extracted OTAs) the sigma is 4.87 mV with a 95% interval of
 4.44 to 5.41 mV and the mean is -0.48 mV. `make crossings` runs the shortest
 benches at the corner crossings, and every row holds there (doc/design.rst).
 The drawn ota is 108.7 x 158.9 um and ota_in 108.7 x 150.9 um, with zero DRC
-errors and an LVS match (signoff run signoff/ota.toml).
+errors and an LVS match (signoff run signoff/ota.toml). The integrator arrays
+cap_array1 (569.2 x 104.7 um, 40.46 pF differential at tt, extracted) and
+cap_array2 (664.4 x 100.7 um, 55.93 pF) pass the same checks in
+`signoff run signoff/caps.toml`, which holds each array's capacitance to its
+design value within the kit's 10% at every corner.
 
-The rows not yet met and the parts not yet built are listed, each with its
-reason, in `signoff/pending`, which the test command prints.
+Every configuration in `signoff/` ends `SIGNOFF PASS`. `signoff/pending`,
+which the test command prints, lists what is not met or not built; it holds
+no row now.
 
 ## Ports
 
@@ -98,7 +107,8 @@ reason, in `signoff/pending`, which the test command prints.
 ## Use
 
 The required tools are ngspice with the IHP SG13G2 PDK under `$PDK_ROOT`,
-KLayout, Magic and Netgen, Python 3 with NumPy and pytest, a Python with the
+OpenVAF, KLayout, Magic and Netgen, Python 3 with NumPy, pytest and
+matplotlib (for the plots), a Python with the
 klayout module named by `$PYTHON_EXE` for the layout script, GNU make and
 patch, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff
 run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending
@@ -108,7 +118,11 @@ list, so the channel is not signed off yet.
 | --- | --- |
 | `make main` | the channel at typical: channel_ac, channel_tran and channel_supply side by side, printing their figures |
 | `make test` | the measurement tests, `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
-| `make layout` | draws ota and ota_in into `build/layout/`, with the own check of LU.b and the wide-line spacing |
+| `make layout` | draws ota, ota_in, cap_array1 and cap_array2 into `build/layout/`, with the own check of LU.b and the wide-line spacing |
+| `make osdi` | compiles the Verilog-A OTA `model/ota.va` into `build/osdi/ota.osdi` with OpenVAF |
+| `make linearity` | THD and gm of the modelled channel against input amplitude and input common mode, and a 50-period spectrum, at tt, slow and fast; tables into `doc/datasheet.rst` |
+| `make records` | the noise estimate of the channel at tt, the thermal-noise check of rhigh and rppd, and the power-down waveform, into `build/records/` |
+| `make plots` | the datasheet's curves into `doc/*.png`, from the records of the runs above and of `signoff run signoff/channel.toml` |
 | `make crossings` | the shortest benches at the corner crossings, table into `doc/design.rst` |
 | `make mismatch` | 200 mismatch samples of channel_offset at tt, table into `doc/design.rst` |
 | `make stacks` | gm/ID of the tail and load stacks in the channel at tt, slow and fast |
@@ -122,10 +136,43 @@ channel corners) and ended
 for the OTA cores. `make main` on a clean clone takes 4 min 33 s, the time of
 channel_tran with the extracted OTAs.
 
+## The model in a designer's own deck
+
+`model/ota.va` is a Verilog-A model of one OTA cell for OpenVAF, with the
+pins of ota and ota_in. Its cards are fitted per corner, so a deck must use
+cards fitted at its own corner. Its first lines list what it leaves out
+(noise, mismatch, power-down, the output current beyond 0.8 V of
+differential input, and the dependence on the output common mode); wake-up,
+power-down and overload must be run on the transistors.
+
+1. `make osdi` compiles it into `build/osdi/ota.osdi`.
+2. `signoff sim signoff/channel.toml model --corner CORNER --out DIR` fits
+   it at that corner and writes the cards and the wrappers `ota_model` and
+   `ota_in_model` into `DIR/spec/model/CORNER/ota_model.spice`, beside the
+   modelled channel's own runs.
+3. In the deck, load the OSDI file before the netlist is read and include
+   the cards:
+
+```
+.control
+pre_osdi /path/to/build/osdi/ota.osdi
+.endc
+.include /path/to/ota_model.spice
+x1 inp inn outp outn vbp vbn vcmfb vdd vss ota_in_model
+```
+
+vbp and vbn set nothing in the model; vcmfb sets the output common-mode
+current about the level found in the fit, so the cell needs a common-mode
+loop as in the channel. `model/channel.py` shows the whole channel built this
+way from `cells/channel.spice`.
+
 ## Documents
 
+- `doc/datasheet.rst`: the channel as a user sees it, with every row at
+  tt, slow and fast, its curves, linearity and noise.
 - `doc/design.rst`: sizing, transfer function, offset budget, stacks, bias,
-  the ADC load, overload, the layout of the OTA core, the crossings and the
+  the ADC load, overload, the layout of the OTA core and of the integrator
+  arrays, the behavioural model and its fit, the crossings and the
   200-sample mismatch.
 - `doc/design_review.rst`: the findings of the plan reviews and the runs that
   cover them.

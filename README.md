@@ -132,8 +132,9 @@ list, so the channel is not signed off yet.
 `bash .ci/run` installs what the tests need and runs `make test`. On a clean
 clone of commit b3664a3, with an empty HOME on 8 cores, it took 8 min 23 s and
 ended `SIGNOFF PASS` for all three configurations: caps, channel (four corners,
-the model bench and both circuit faults) and ota. `make main` on a clean clone takes 4 min 33 s, the time of
-channel_tran with the extracted OTAs.
+the model bench and both circuit faults) and ota. `make main` on a clean
+clone of commit d4518cd took 4 min 33 s, the time of channel_tran with the
+extracted OTAs.
 
 ## The model in a designer's own deck
 

@@ -18,7 +18,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -29,9 +28,11 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import measure  # noqa: E402
 
-sys.path.insert(0, str(ROOT / "model"))
+sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
 
 import fit  # noqa: E402
+import post  # noqa: E402
+from ngspice import SpiceError, run  # noqa: E402
 
 AC_BENCH = ROOT / "benches" / "channel_ac.sp"
 CHANNEL = ROOT / "cells" / "channel.spice"
@@ -42,9 +43,6 @@ SETTLE = 0.02
 STEP = 10e-6
 FULL_SCALE = 1.0
 HIGHEST_TONE = 4000.0
-
-FAILURES = re.compile(r"(?im)^\s*(error\b|.*simulation\(s\) aborted|.*timestep too small|.*singular matrix)")
-
 
 class RunError(Exception):
     pass
@@ -70,17 +68,12 @@ def modelled_channel(text):
     return "\n".join(lines) + "\n"
 
 
-def bench_circuit(text, includes, top):
-    """The circuit part of benches/channel_ac.sp: its title and everything
-    before .control, with the channel's include replaced by includes and the
-    channel instance on top."""
-    head = text.split("\n.control", 1)[0]
-    if head == text:
-        raise RunError("the AC bench has no .control section")
-    lines = head.splitlines()
+def swap_channel(text, includes, top):
+    """benches/channel_ac.sp with the channel's include replaced by includes
+    and the channel instance on top."""
     out = []
     instances = 0
-    for line in lines:
+    for line in text.splitlines():
         if re.match(r"(?i)^\.include\s+\S*cells/channel\.spice", line):
             out += [f'.include "{path}"' for path in includes]
             continue
@@ -92,6 +85,15 @@ def bench_circuit(text, includes, top):
     if instances != 1:
         raise RunError(f"{instances} channel instances in the AC bench, 1 expected")
     return "\n".join(out) + "\n"
+
+
+def bench_circuit(text, includes, top):
+    """The circuit part of benches/channel_ac.sp, its title and everything
+    before .control, with the channel swapped as in swap_channel."""
+    head = text.split("\n.control", 1)[0]
+    if head == text:
+        raise RunError("the AC bench has no .control section")
+    return swap_channel(head, includes, top)
 
 
 def with_tone(circuit, amplitude, shift):
@@ -116,32 +118,13 @@ def control(*lines):
     return "\n.control\nset wr_singlescale\nset wr_vecnames\n" + "\n".join(lines) + "\n.endc\n.end\n"
 
 
-def run(deck, folder, name):
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    failure = FAILURES.search(text)
-    if done.returncode != 0 or failure:
-        reason = failure.group(0).strip() if failure else f"exit status {done.returncode}"
-        raise RunError(f"ngspice on {path.name}: {reason}, see {log}")
-    return text
-
-
 # runs
 
-def response(circuit, folder, name):
-    """Low-frequency gain, cutoff and peaking of the differential response."""
-    run(circuit + control("op", "ac dec 50 1 100k", "let gain = db(v(outp)-v(outn))",
-                          f"wrdata {name}.dat gain"), folder, name)
-    columns = measure.read_wrdata(folder / f"{name}.dat")[1]
-    frequency = next(iter(columns.values())).real
-    gain = measure.column(columns, "gain")
-    corner, peaking = measure.cutoff(frequency, gain)
-    return corner, peaking, float(gain[0])
+def response(text, includes, top, folder):
+    """Cutoff, peaking and low-frequency gain from benches/channel_ac.sp run
+    whole, with its own analyses and measurement, on the channel top."""
+    run(swap_channel(text, includes, top), folder, "channel_ac")
+    return dict(post.channel_ac(folder))
 
 
 def operating_point(circuit, folder, vcm):
@@ -233,7 +216,8 @@ def main():
         modelled = bench_circuit(bench, includes, "channel_model")
 
         gain_db, cm = operating_point(modelled, folder, vcm)
-        corner, peaking, _ = response(modelled, folder, "model_ac")
+        modelled_ac = response(bench, includes, "channel_model", folder / "model_ac")
+        corner, peaking = modelled_ac["cutoff_hz"], modelled_ac["peaking_db"]
         thd, _ = distortion(modelled, folder, "model_tran", FULL_SCALE)
         print(f"dc_gain_db = {gain_db:.4f}")
         print(f"cm_out_v = {cm:.4f}")
@@ -242,8 +226,8 @@ def main():
         print(f"thd_dbc = {thd:.3f}")
 
         if arguments.transistors:
-            transistors = bench_circuit(bench, [header, netlist, str(ROOT / "cells" / "channel.spice")], "channel")
-            reference, _, _ = response(transistors, folder, "transistor_ac")
+            transistor_includes = [header, netlist, str(CHANNEL)]
+            reference = response(bench, transistor_includes, "channel", folder / "transistor_ac")["cutoff_hz"]
             print(f"transistor_cutoff_hz = {reference:.3f}")
             print(f"cutoff_error_pct = {abs(corner - reference) / reference * 100:.3f}")
 
@@ -266,7 +250,7 @@ def main():
             levels, _ = distortion(modelled, folder, "spectrum", FULL_SCALE, periods=arguments.spectrum, highest=highest)
             rows = [(order, order * TONE, level) for order, level in enumerate(levels, start=2)]
             write_table(out / "spectrum.csv", ("order", "frequency_hz", "level_dbc"), rows)
-    except (RunError, fit.FitError, ValueError, OSError) as error:
+    except (RunError, SpiceError, fit.FitError, ValueError, OSError) as error:
         print(f"model channel: {error}", file=sys.stderr)
         return 1
     return 0

@@ -14,8 +14,6 @@ residual passes its bound exits non-zero.
 import argparse
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -25,6 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 import measure  # noqa: E402
+from ngspice import SpiceError, run  # noqa: E402
 
 CELLS = ("ota", "ota_in")
 SWEEP = 0.8
@@ -140,21 +139,6 @@ def deck_curves(header, netlist, vcm, balance):
     return text
 
 
-FAILURES = re.compile(r"(?im)^\s*(error\b|.*simulation\(s\) aborted|.*timestep too small|.*singular matrix)")
-
-
-def run(deck, folder, name):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    failure = FAILURES.search(log.read_text(errors="replace"))
-    if done.returncode != 0 or failure:
-        reason = failure.group(0).strip() if failure else f"exit status {done.returncode}"
-        raise FitError(f"ngspice on {path.name}: {reason}, see {log}")
-
-
 # fitting
 
 def knee(u, sharpness):
@@ -184,6 +168,11 @@ def _jacobian(parameters, vd):
     return np.column_stack([value - u * slope, d_sharpness, slope * vd, slope * vd**3, slope * vd**5])
 
 
+def polynomial_slope(a1, a3, a5, vd):
+    """d/dvd of a1 vd + a3 vd^3 + a5 vd^5, whose sign the fitted current's slope follows."""
+    return a1 + 3.0 * a3 * vd**2 + 5.0 * a5 * vd**4
+
+
 def slope_at_zero(vd, current):
     return float(np.interp(0.0, vd, np.gradient(current, vd)))
 
@@ -197,7 +186,7 @@ def _least_squares(parameters, x, y, slope):
     grid = np.linspace(0.0, 1.0, 41)
 
     def rising(trial):
-        return trial[2] + 3.0 * trial[3] * grid**2 + 5.0 * trial[4] * grid**4
+        return polynomial_slope(*trial[2:], grid)
 
     def residuals(trial):
         return np.concatenate([_residuals(trial, x, y), [anchor * (trial[2] - slope)],
@@ -206,11 +195,12 @@ def _least_squares(parameters, x, y, slope):
     def allowed(trial):
         return trial[0] > np.max(np.abs(y)) and SHARPNESS[0] <= trial[1] <= SHARPNESS[1]
 
+    zero = np.zeros_like(grid)
+    rising_rows = anchor * np.column_stack([zero, zero, np.ones_like(grid), 3 * grid**2, 5 * grid**4])
     damping = 1e-3
     error = float(np.sum(residuals(parameters) ** 2))
     for _ in range(ITERATIONS):
-        falling = (rising(parameters) < 0.0)[:, None]
-        bound = anchor * falling * np.column_stack([0 * grid, 0 * grid, 1 + 0 * grid, 3 * grid**2, 5 * grid**4])
+        bound = rising_rows * (rising(parameters) < 0.0)[:, None]
         matrix = np.vstack([_jacobian(parameters, x), [0.0, 0.0, anchor, 0.0, 0.0], bound])
         normal = matrix.T @ matrix
         # a floor on the diagonal keeps a column that vanishes from making it singular
@@ -275,8 +265,7 @@ def check_fit(vd, current, parameters):
 def lowest_slope(parameters, span=SWEEP):
     """Lowest slope of the fitted polynomial over the range, against a1."""
     _, _, a1, a3, a5 = parameters
-    vd = np.linspace(0.0, span, 161)
-    return float(np.min(a1 + 3 * a3 * vd**2 + 5 * a5 * vd**4)) / a1
+    return float(np.min(polynomial_slope(a1, a3, a5, np.linspace(0.0, span, 161)))) / a1
 
 
 def fit_checked(vd, current, label):
@@ -445,7 +434,7 @@ def main():
             print(f"{cell}_gcm_ns = {values['gcm'] * 1e9:.4f}")
             print(f"{cell}_cin_ff = {values['cin'] * 1e15:.3f}")
             print(f"{cell}_cout_ff = {values['cout'] * 1e15:.3f}")
-    except (FitError, ValueError) as error:
+    except (FitError, SpiceError, ValueError) as error:
         print(f"model fit: {error}", file=sys.stderr)
         return 1
 

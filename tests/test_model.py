@@ -240,6 +240,12 @@ def test_bench_circuit_and_tone():
     assert "vin sn 0 sin({vcm+0.1} -0.25 50 0 0 0)" in toned
 
 
+def test_swap_channel_keeps_the_analyses():
+    deck = channel.swap_channel(BENCH, ["/a/h.spice"], "channel_model")
+    assert "ac dec 10 1 1k" in deck and ".endc" in deck
+    assert "xdut inp inn vcm en outp outn vdd 0 channel_model" in deck and "$ROOT" not in deck
+
+
 def test_bench_without_control_fails():
     with pytest.raises(channel.RunError, match="control"):
         channel.bench_circuit(BENCH.split(".control")[0], [], "channel_model")

@@ -468,7 +468,9 @@ held to its design value within the kit's 10% cmim tolerance. The wiring adds
 0.4% to each differential capacitance and 0.24 pF a side to node 2's grounded
 capacitance. The channel simulates the arrays from their netlists; with the
 extracted arrays in their place channel_ac at tt gives 290.4 Hz against
-291.5 Hz, 0.35% lower.
+291.5 Hz, 0.35% lower (signoff sim of channel_ac with a configuration kept
+outside the repository that adds the arrays' layouts to signoff/channel.toml,
+extracted OTAs and arrays).
 
 Behavioural model
 -----------------

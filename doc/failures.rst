@@ -227,3 +227,17 @@ grounded capacitance on node 1 than the channel has. The bench now
 instantiates the channel's own arrays, cap_array1 and cap_array2. The phase
 margin of loop 1 at fast moved from 64.2 to 63.5 degrees and loop 2 from
 78.7 to 78.5 degrees (cmfb_loop, fast, extracted OTAs).
+
+Two fault builds at once stop in the kit's PCell library
+--------------------------------------------------------
+
+With two planted faults in the channel configuration that both rebuild the
+layout, one clean-clone run of CI stopped in the build of
+pair_well_to_own_source: importing the kit's PCell library raised "No such
+file or directory: '/tmp/via_stack_code_pre.py'" (signoff run
+signoff/channel.toml, faults). The library writes each preprocessed PCell
+module under one fixed name in the temp folder and deletes it after loading,
+so two layout runs that start together delete each other's file; six imports
+started at once failed five times. ``layout/kit_pcells.py`` now gives each
+layout run a temp folder of its own before the import, and six imports at
+once then all load. Three earlier CI runs had passed by the timing alone.

@@ -9,7 +9,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" 
 sys.path += [str(ROOT / "cells"), str(ROOT / "layout"), str(KIT / "python"), str(KIT / "python" / "pycell4klayout-api" / "source" / "python")]
 
 import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+import kit_pcells  # noqa: E402,F401
 import gen_ota  # noqa: E402
 import views  # noqa: E402
 

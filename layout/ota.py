@@ -1,91 +1,22 @@
 """Draws ota and ota_in from the kit's PCells, with the sizes of cells/gen_ota.py."""
 
-import os
 import sys
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
-sys.path += [str(ROOT / "cells"), str(ROOT / "layout"), str(KIT / "python"), str(KIT / "python" / "pycell4klayout-api" / "source" / "python")]
-
-import klayout.db as db  # noqa: E402
-import kit_pcells  # noqa: E402,F401
-import gen_ota  # noqa: E402
-import views  # noqa: E402
-
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0),
-    "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "metal3_label": (30, 25),
-    "nwell": (31, 0), "thick_oxide": (44, 0),
-}
-
-WIRE = 0.3
-PITCH = 0.8
-CUT = 0.19
-PAD = 0.6
-# via landings of 0.39 um meet the 0.144 um2 minimum area of a lone landing
-# and stay clear of the wide-line spacing
-LANDING = 0.39
+from draw import LAYERS, PAD, PITCH, WIRE, Canvas, db, snap, um
+import gen_ota
+import views
 
 # global lines, left to right
 BUS = ["vss", "vdd", "vbp", "vbn", "vcmfb", "inp", "inn", "outp", "outn", "sa", "sb", "ra", "rb"]
 PORTS = ["inp", "inn", "outp", "outn", "vbp", "vbn", "vcmfb", "vdd", "vss"]
 
 
-def um(value):
-    """A kit parameter such as "4.6u" in um."""
-    return float(value.rstrip("u"))
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-class Drawing:
+class Drawing(Canvas):
     def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(name)
+        super().__init__(name)
         self.bus_x = {net: 3.0 + k * PITCH for k, net in enumerate(BUS)}
         self.bus_y = {}
         self.row_x = 3.0 + len(BUS) * PITCH + 1.0
-
-    def box(self, layer, x1, y1, x2, y2):
-        box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(box)
-
-    def square(self, layer, x, y, size):
-        x, y = snap(x), snap(y)
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def pcell(self, name, params, x, y, turned=False):
-        """Places a PCell with its lower left corner of Activ (or poly) at x, y; returns its shapes and bounds."""
-        cell = self.layout.create_cell(name, "SG13_dev", params)
-        rotation = db.DCplxTrans(1, 90, False, 0, 0) if turned else db.DCplxTrans()
-        origin = _origin(cell, rotation)
-        trans = db.DCplxTrans(1, 0, False, x - origin.x, y - origin.y) * rotation
-        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
-        shapes = {key: [shape.dbbox().transformed(trans) for shape in cell.each_shape(self.layout.layer(*number))
-                        if not shape.is_text()]
-                  for key, number in LAYERS.items()}
-        shapes["bounds"] = cell.dbbox().transformed(trans)
-        return shapes
-
-    def via1(self, x, y):
-        self.square("via1", x, y, CUT)
-        self.square("metal1", x, y, LANDING)
-        self.square("metal2", x, y, LANDING)
-
-    def via2(self, x, y):
-        self.square("via2", x, y, CUT)
-        self.square("metal2", x, y, LANDING)
-        self.square("metal3", x, y, LANDING)
-
-    def gate_contact(self, x, y):
-        """Poly pad with a contact and a 0.6 um Metal1 square, which is clean where a smaller pad is not."""
-        self.square("poly", x, y, PAD)
-        self.square("cont", x, y, 0.16)
-        self.square("metal1", x, y, PAD)
 
     def to_bus(self, net, x, y):
         """Metal2 from x, y left to the net's line, with a Via2 there."""
@@ -136,17 +67,6 @@ class Drawing:
             if net in PORTS:
                 self.top.shapes(self.layout.layer(*LAYERS["metal3_label"])).insert(
                     db.DText(net, x, max(places)))
-
-
-def _origin(cell, rotation):
-    layout = cell.layout()
-    for layer in ("activ", "poly"):
-        box = db.DBox()
-        for shape in cell.each_shape(layout.layer(*LAYERS[layer])):
-            box += shape.dbbox()
-        if not box.empty():
-            return box.transformed(rotation).p1
-    return cell.dbbox().transformed(rotation).p1
 
 
 def order(units):

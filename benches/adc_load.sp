@@ -15,7 +15,7 @@ vin sn 0 sin({vcm} -0.1 50 0 0 0)
 rsp sp inp 10k
 rsn sn inn 10k
 
-xdut inp inn vcm en outp outn vdd 0 channel
+xdut inp inn vcm en outp outn vdd vdd 0 channel
 
 * adc clock at 4 kS/s with 20 ns edges, tracking for the first half of each
 * 250 us period and resetting to vcm for the second; each phase rises only

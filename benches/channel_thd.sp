@@ -15,7 +15,7 @@ vin sn 0 sin({vcm} -0.25 50 0 0 0)
 rsp sp inp 10k
 rsn sn inn 10k
 
-xdut inp inn vcm en outp outn vdd 0 channel
+xdut inp inn vcm en outp outn vdd vdd 0 channel
 
 * adc sampling capacitors
 xadcp outp 0 cap_cmim w=36.5u l=36.5u

@@ -17,7 +17,7 @@ van sn an sin(0 -0.1 4k 0 0 0)
 rsp ap inp 10k
 rsn an inn 10k
 
-xdut inp inn vcm en outp outn vdd 0 channel
+xdut inp inn vcm en outp outn vdd vdd 0 channel
 
 * adc sampling capacitors
 xadcp outp 0 cap_cmim w=36.5u l=36.5u

@@ -13,7 +13,7 @@ ren ensrc en 10k
 rsp vcmsrc inp 10k
 rsn vcmsrc inn 10k
 
-xdut inp inn vcm en outp outn vdd 0 channel
+xdut inp inn vcm en outp outn vdd vdd 0 channel
 
 * adc sampling capacitors
 xadcp outp 0 cap_cmim w=36.5u l=36.5u

@@ -1,5 +1,5 @@
 * channel: hand-written top level, included by every deck
-.subckt channel inp inn vcm en outp outn vdd vss
+.subckt channel inp inn vcm en outp outn vdd vadc vss
 
 * enable and bias
 xenable en enb enbuf vdd vss enable
@@ -28,7 +28,7 @@ xc1 v1p v1n vss cap_array1
 xc2 outp outn vss cap_array2
 
 * output protection
-xclamp outp outn vdd vss clamp
+xclamp outp outn vadc vss clamp
 
 * estimated wire loads, 0.1 fF/um of Metal2 over the routed length
 xwvbp vbp vss cparasitic c=150f

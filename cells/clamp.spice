@@ -1,11 +1,12 @@
 * clamp: hand-written
-.subckt clamp outp outn vdd vss
+.subckt clamp outp outn vadc vss
 
-* to vss, n+ in the substrate
-xdnp vss outp dantenna l=1.0u w=1.0u
-xdnn vss outn dantenna l=1.0u w=1.0u
+* to vadc, the adc's own supply
+* the kit's esd diodes are modelled forward; its antenna diodes are not
+xdvp vadc outp vss diodevdd_2kv ; 0.6 V at the 120 nA one side of ota 2 pushes
+xdvn vadc outn vss diodevdd_2kv ; matches xdvp
 
-* to vdd, p+ in the n-well
-xdpp outp vdd dpantenna l=1.0u w=1.0u
-xdpn outn vdd dpantenna l=1.0u w=1.0u
+* to vss
+xdsp vadc outp vss diodevss_2kv ; holds an output above -0.6 V
+xdsn vadc outn vss diodevss_2kv ; matches xdsp
 .ends clamp

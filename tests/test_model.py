@@ -195,7 +195,7 @@ def test_fit_cell_with_a_negative_capacitance_fails(tmp_path):
 # channel
 
 CHANNEL_TEXT = """\
-.subckt channel inp inn vcm en outp outn vdd vss
+.subckt channel inp inn vcm en outp outn vdd vadc vss
 xota1 inp inn v1p v1n vbp vbn vcmfb1 vdd vss ota_in
 xotaq v1n v1p v1p v1n vbp vbn vcmfb1 vdd vss ota
 xota3 outn outp v1p v1n vbp vbn vcmfb1 vdd vss ota
@@ -222,7 +222,7 @@ title
 .include $ROOT/cells/channel.spice
 vip sp 0 dc {vcm} ac 0.5
 vin sn 0 dc {vcm} ac 0.5 180
-xdut inp inn vcm en outp outn vdd 0 channel
+xdut inp inn vcm en outp outn vdd vdd 0 channel
 .control
 ac dec 10 1 1k
 .endc

@@ -234,7 +234,7 @@ def test_bench_circuit_and_tone():
     circuit = channel.bench_circuit(BENCH, ["/a/h.spice", "/a/c.spice"], "channel_model")
     assert ".control" not in circuit
     assert '.include "/a/h.spice"' in circuit and "$ROOT" not in circuit
-    assert "xdut inp inn vcm en outp outn vdd 0 channel_model" in circuit
+    assert "xdut inp inn vcm en outp outn vdd vdd 0 channel_model" in circuit
     toned = channel.with_tone(circuit, 1.0, 0.1)
     assert "vip sp 0 sin({vcm+0.1} 0.25 50 0 0 0)" in toned
     assert "vin sn 0 sin({vcm+0.1} -0.25 50 0 0 0)" in toned
@@ -243,7 +243,7 @@ def test_bench_circuit_and_tone():
 def test_swap_channel_keeps_the_analyses():
     deck = channel.swap_channel(BENCH, ["/a/h.spice"], "channel_model")
     assert "ac dec 10 1 1k" in deck and ".endc" in deck
-    assert "xdut inp inn vcm en outp outn vdd 0 channel_model" in deck and "$ROOT" not in deck
+    assert "xdut inp inn vcm en outp outn vdd vdd 0 channel_model" in deck and "$ROOT" not in deck
 
 
 def test_bench_without_control_fails():

@@ -18,6 +18,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
@@ -30,16 +31,15 @@ SWEEP = 0.8
 STEP = 0.01
 COMMON_MODE_SHIFT = 0.2
 VCMFB_RANGE = (0.3, 1.5)
-OUTPUT_SWING = 0.2
+# the held output levels of ota_dc, and ota 2's swing of 0.4 V a side
+OUTPUT_SHIFT = 0.25
+OUTPUT_SWING = 0.8
 FREQUENCY = 1e3
 
 # bounds on what the fit may leave
 CURRENT_RESIDUAL = 0.005
 GM_RESIDUAL = 0.01
-ITERATIONS = 200
-CONVERGED = 1e-6
-# an rms residual far below what ngspice's reltol of 1e-4 resolves
-FLOOR = 1e-5
+EVALUATIONS = 2000
 SHARPNESS = (1.0, 30.0)
 # slope of the fitted current, against a1, below which it counts as falling
 FALLING = 1e-3
@@ -123,14 +123,22 @@ def deck_curves(header, netlist, vcm, balance):
         text += f"dc vid {-SWEEP} {SWEEP} {STEP}\n"
         text += f"wrdata curve_{number}.dat {both}\n"
     text += f"alter vic dc = {vcm:.4f}\n"
-    text += f"dc vod {-OUTPUT_SWING} {OUTPUT_SWING} {OUTPUT_SWING / 10}\n"
+    held = [f"vc{side}_{cell}" for cell in CELLS for side in "pn"]
+    for number, level in enumerate(vcm + shift for shift in (-OUTPUT_SHIFT, 0.0, OUTPUT_SHIFT)):
+        text += "".join(f"alter {source} dc = {level:.4f}\n" for source in held)
+        text += f"dc vid {-SWEEP} {SWEEP} {STEP}\n"
+        text += f"wrdata level_{number}.dat {both}\n"
+    text += "".join(f"alter {source} dc = {vcm:.4f}\n" for source in held)
+    text += f"dc vod {-OUTPUT_SWING} {OUTPUT_SWING} {OUTPUT_SWING / 20}\n"
     text += f"wrdata output.dat {both}\n"
     text += "alter @vid[acmag] = 1\n"
     text += f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n"
-    inputs = " ".join(f"iin_{cell}" for cell in CELLS)
+    names = []
     for cell in CELLS:
         text += f"let iin_{cell} = (v(sp)-v(inp_{cell}))/10k\n"
-    text += f"wrdata input_ac.dat {inputs}\n"
+        text += f"let gm_{cell} = (i(vcp_{cell})-i(vcn_{cell}))/(v(inp_{cell})-v(inn_{cell}))\n"
+        names += [f"iin_{cell}", f"gm_{cell}"]
+    text += f"wrdata input_ac.dat {' '.join(names)}\n"
     text += "alter @vid[acmag] = 0\n"
     text += "alter @vod[acmag] = 1\n"
     text += f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n"
@@ -149,10 +157,6 @@ def knee(u, sharpness):
 
 def shape(vd, isat, sharpness, a1, a3, a5):
     return isat * knee((a1 * vd + a3 * vd**3 + a5 * vd**5) / isat, sharpness)
-
-
-def _residuals(parameters, vd, current):
-    return shape(vd, *parameters) - current
 
 
 def _jacobian(parameters, vd):
@@ -177,54 +181,35 @@ def slope_at_zero(vd, current):
     return float(np.interp(0.0, vd, np.gradient(current, vd)))
 
 
-def _least_squares(parameters, x, y, slope):
-    """Levenberg-Marquardt from one start; the error and the parameters, or
-    None where it did not converge."""
-    # the cutoff rests on the slope at zero, so one heavy row holds a1 to it,
-    # and rows on the polynomial's slope keep the current rising everywhere
-    anchor = 10.0 * math.sqrt(x.size)
+def _least_squares(parameters, x, y):
+    """SciPy's trust-region least squares from one start; the cost and the
+    parameters, or None where it did not converge."""
+    # rows on the polynomial's slope keep the current rising everywhere
+    weight = 10.0 * math.sqrt(x.size)
     grid = np.linspace(0.0, 1.0, 41)
-
-    def rising(trial):
-        return polynomial_slope(*trial[2:], grid)
+    zero = np.zeros_like(grid)
+    rising_rows = weight * np.column_stack([zero, zero, np.ones_like(grid), 3 * grid**2, 5 * grid**4])
 
     def residuals(trial):
-        return np.concatenate([_residuals(trial, x, y), [anchor * (trial[2] - slope)],
-                               anchor * np.minimum(rising(trial), 0.0)])
+        return np.concatenate([shape(x, *trial) - y, weight * np.minimum(polynomial_slope(*trial[2:], grid), 0.0)])
 
-    def allowed(trial):
-        return trial[0] > np.max(np.abs(y)) and SHARPNESS[0] <= trial[1] <= SHARPNESS[1]
+    def jacobian(trial):
+        falling = polynomial_slope(*trial[2:], grid) < 0.0
+        return np.vstack([_jacobian(trial, x), rising_rows * falling[:, None]])
 
-    zero = np.zeros_like(grid)
-    rising_rows = anchor * np.column_stack([zero, zero, np.ones_like(grid), 3 * grid**2, 5 * grid**4])
-    damping = 1e-3
-    error = float(np.sum(residuals(parameters) ** 2))
-    for _ in range(ITERATIONS):
-        bound = rising_rows * (rising(parameters) < 0.0)[:, None]
-        matrix = np.vstack([_jacobian(parameters, x), [0.0, 0.0, anchor, 0.0, 0.0], bound])
-        normal = matrix.T @ matrix
-        # a floor on the diagonal keeps a column that vanishes from making it singular
-        diagonal = np.maximum(np.diag(normal), 1e-12 * np.max(np.diag(normal)))
-        step = np.linalg.solve(normal + damping * np.diag(diagonal), -matrix.T @ residuals(parameters))
-        trial = parameters + step
-        trial_error = float(np.sum(residuals(trial) ** 2)) if allowed(trial) else math.inf
-        if trial_error < error:
-            converged = error - trial_error <= CONVERGED * error or trial_error <= FLOOR**2 * x.size
-            parameters, error, damping = trial, trial_error, max(damping / 10.0, 1e-12)
-            if converged:
-                return error, parameters
-        else:
-            # no step, however short, lowers the error: a minimum to rounding
-            damping *= 10.0
-            if damping > 1e12:
-                return error, parameters
-    return None
+    lower = [np.max(np.abs(y)) * (1.0 + 1e-9), SHARPNESS[0], 0.0, -np.inf, -np.inf]
+    upper = [np.inf, SHARPNESS[1], np.inf, np.inf, np.inf]
+    result = optimize.least_squares(residuals, parameters, jac=jacobian, bounds=(lower, upper), method="trf",
+                                    x_scale="jac", ftol=1e-12, xtol=1e-12, gtol=1e-12, max_nfev=EVALUATIONS)
+    if not result.success:
+        return None
+    return result.cost, result.x
 
 
 def fit_curve(vd, current):
     """isat, m and a1 to a5 of i(vd) = isat knee((a1 vd + a3 vd^3 + a5 vd^5)
-    / isat, m) by Levenberg-Marquardt from a few starts, in units scaled to
-    the curve."""
+    / isat, m) by least squares from a few starts, in units scaled to the
+    curve."""
     vd, current = measure._pair("vd", vd, "current", current, 8)
     if np.max(current) <= 0 or np.min(current) >= 0:
         raise FitError("the current does not change sign across the sweep")
@@ -239,27 +224,27 @@ def fit_curve(vd, current):
     if slope <= 0:
         raise FitError("the slope at zero is not positive")
 
-    found = [_least_squares(np.array([limit, sharpness, slope, 0.0, 0.0]), x, y, slope)
+    found = [_least_squares(np.array([limit, sharpness, slope, 0.0, 0.0]), x, y)
              for limit in (1.05, 1.3, 2.0) for sharpness in (2.0, 4.0, 8.0)]
     found = [result for result in found if result is not None]
     if not found:
-        raise FitError(f"the fit did not converge in {ITERATIONS} steps from any start")
+        raise FitError(f"the fit did not converge in {EVALUATIONS} evaluations from any start")
     parameters = min(found, key=lambda result: result[0])[1]
 
     isat, sharpness, a1, a3, a5 = parameters
     return np.array([isat * scale, sharpness, a1 * scale / span, a3 * scale / span**3, a5 * scale / span**5])
 
 
-def check_fit(vd, current, parameters):
-    """Largest current residual as a share of the peak current, the error of
-    the fitted gm at zero against the measured one, and the measured gm at
-    zero."""
+def check_fit(vd, current, parameters, gm):
+    """Largest current residual as a share of the peak current, and the
+    error of the fitted gm at zero against gm, a figure measured apart from
+    the curve (the small-signal run)."""
     vd, current = measure._pair("vd", vd, "current", current, 8)
+    if not gm > 0:
+        raise FitError(f"the small-signal gm is {gm:.3g} S, not positive")
     peak = float(np.max(np.abs(current)))
     residual = float(np.max(np.abs(shape(vd, *parameters) - current))) / peak
-    gm_zero = slope_at_zero(vd, current)
-    gm_error = abs(parameters[A1] - gm_zero) / gm_zero
-    return residual, gm_error, gm_zero
+    return residual, abs(parameters[A1] - gm) / gm
 
 
 def lowest_slope(parameters, span=SWEEP):
@@ -268,16 +253,17 @@ def lowest_slope(parameters, span=SWEEP):
     return float(np.min(polynomial_slope(a1, a3, a5, np.linspace(0.0, span, 161)))) / a1
 
 
-def fit_checked(vd, current, label):
-    """fit_curve, failed where the residual or the gm at zero passes its bound."""
+def fit_checked(vd, current, gm, label):
+    """fit_curve, failed where the residual or the gm at zero against the
+    small-signal gm passes its bound."""
     parameters = fit_curve(vd, current)
-    residual, gm_error, gm_zero = check_fit(vd, current, parameters)
+    residual, gm_error = check_fit(vd, current, parameters, gm)
     if residual > CURRENT_RESIDUAL or gm_error > GM_RESIDUAL:
         raise FitError(f"{label}: residual {residual:.2%} of the peak current and gm error {gm_error:.2%} "
                        f"at zero, against {CURRENT_RESIDUAL:.1%} and {GM_RESIDUAL:.1%}")
     if lowest_slope(parameters) < -FALLING:
         raise FitError(f"{label}: the fitted current falls within the range")
-    return parameters, (residual, gm_error, gm_zero)
+    return parameters, (residual, gm_error)
 
 
 def common_mode_scale(vd, currents, parameters):
@@ -338,7 +324,7 @@ def quadratic(levels, values):
 # the cards
 
 CARD_NAMES = ("isat", "sharpness", "a1", "a3", "a5")
-OTHER_NAMES = ("cm1", "cm2", "gout", "gcm", "vq", "cin", "cout")
+OTHER_NAMES = ("cm1", "cm2", "co1", "co2", "gout", "gcm", "vq", "cin", "cout")
 A1 = CARD_NAMES.index("a1")
 
 
@@ -359,42 +345,73 @@ def read(folder, name):
     return measure.read_wrdata(folder / name)[1]
 
 
+def scaled(vd, curves, parameters, levels, label):
+    """c1 and c2 of the scale 1 + c1 d + c2 d^2 on the fitted curve, d the
+    level less the middle one, failed where a scaled curve leaves the bound."""
+    scales = common_mode_scale(vd, curves, parameters)
+    for level, (_, residual) in zip(levels, scales):
+        if residual > CURRENT_RESIDUAL:
+            raise FitError(f"{label} {level:.2f} V: residual {residual:.2%} of the peak current on the scaled "
+                           f"curve, against {CURRENT_RESIDUAL:.1%}")
+    _, c1, c2 = quadratic(levels, [factor / scales[1][0] for factor, _ in scales])
+    return c1, c2
+
+
+def output_conductance(vod, differential, peak):
+    """gout of each side from a straight line through the differential
+    current over the output sweep, failed where the line leaves the bound."""
+    vod, differential = measure._pair("vod", vod, "differential", differential, 3)
+    slope, offset = np.polyfit(vod, differential, 1)
+    residual = float(np.max(np.abs(slope * vod + offset - differential))) / peak
+    if -slope <= 0:
+        raise FitError(f"the output conductance is {-slope:.3g} S, not positive")
+    if residual > CURRENT_RESIDUAL:
+        raise FitError(f"the output current leaves a straight line by {residual:.2%} of the peak current over "
+                       f"{np.min(vod):g} to {np.max(vod):g} V, against {CURRENT_RESIDUAL:.1%}")
+    return -float(slope), residual
+
+
+def differential_current(columns, cell):
+    return measure.column(columns, f"i(vcp_{cell})") - measure.column(columns, f"i(vcn_{cell})")
+
+
 def fit_cell(folder, cell, vcm, balance):
+    omega = 2 * math.pi * FREQUENCY
+    columns = read(folder, "input_ac.dat")
+    cin = float(measure.column(columns, f"iin_{cell}", complex_ok=True)[0].imag) / (omega * 0.5)
+    gm = float(measure.column(columns, f"gm_{cell}", complex_ok=True)[0].real)
+
     levels = [vcm - COMMON_MODE_SHIFT, vcm, vcm + COMMON_MODE_SHIFT]
     curves = []
     for number in range(len(levels)):
         columns = read(folder, f"curve_{number}.dat")
         vd = next(iter(columns.values()))
-        curves.append(measure.column(columns, f"i(vcp_{cell})") - measure.column(columns, f"i(vcn_{cell})"))
-    parameters, check = fit_checked(vd, curves[1], f"{cell} at input common mode {vcm:.2f} V")
+        curves.append(differential_current(columns, cell))
+    parameters, check = fit_checked(vd, curves[1], gm, f"{cell} at input common mode {vcm:.2f} V")
+    cm1, cm2 = scaled(vd, curves, parameters, levels, f"{cell} at input common mode")
 
-    # the curve at vcm scaled to the other two, the scale a quadratic in the common mode
-    scales = common_mode_scale(vd, curves, parameters)
-    for level, (_, residual) in zip(levels, scales):
-        if residual > CURRENT_RESIDUAL:
-            raise FitError(f"{cell} at input common mode {level:.2f} V: residual {residual:.2%} of the peak "
-                           f"current on the scaled curve, against {CURRENT_RESIDUAL:.1%}")
-    _, cm1, cm2 = quadratic(levels, [factor / scales[1][0] for factor, _ in scales])
-    values = dict(zip(CARD_NAMES, parameters)) | {"cm1": cm1, "cm2": cm2}
+    outputs = [vcm - OUTPUT_SHIFT, vcm, vcm + OUTPUT_SHIFT]
+    held = []
+    for number in range(len(outputs)):
+        columns = read(folder, f"level_{number}.dat")
+        if not np.array_equal(next(iter(columns.values())), vd):
+            raise FitError(f"{cell}: the sweeps at the held output levels differ from the others")
+        held.append(differential_current(columns, cell))
+    co1, co2 = scaled(vd, held, parameters, outputs, f"{cell} with its outputs held at")
 
     columns = read(folder, "output.dat")
-    vod = next(iter(columns.values()))
-    differential = measure.column(columns, f"i(vcp_{cell})") - measure.column(columns, f"i(vcn_{cell})")
-    gout = -float(np.polyfit(vod, differential, 1)[0])
-    if gout <= 0:
-        raise FitError(f"{cell}: the output conductance is {gout:.3g} S, not positive")
+    gout, gout_residual = output_conductance(next(iter(columns.values())), differential_current(columns, cell),
+                                             float(np.max(np.abs(curves[1]))))
 
-    omega = 2 * math.pi * FREQUENCY
-    columns = read(folder, "input_ac.dat")
-    cin = float(measure.column(columns, f"iin_{cell}", complex_ok=True)[0].imag) / (omega * 0.5)
     columns = read(folder, "output_ac.dat")
     delivered = measure.column(columns, f"i(vcp_{cell})", complex_ok=True)[0]
     cout = -float(delivered.imag) / (omega * 0.5)
     if cin <= 0 or cout <= 0:
         raise FitError(f"{cell}: input or output capacitance not positive ({cin:.3g}, {cout:.3g} F)")
 
+    values = dict(zip(CARD_NAMES, parameters)) | {"cm1": cm1, "cm2": cm2, "co1": co1, "co2": co2}
     values |= {"gout": gout, "gcm": balance[cell][1], "vq": balance[cell][0], "cin": cin, "cout": cout}
-    return values, check
+    return values, check + (gm, gout_residual)
 
 
 def main():
@@ -421,15 +438,18 @@ def main():
         run(deck_curves(header, netlist, vcm, {cell: balance[cell][0] for cell in CELLS}), folder, "curves")
         fitted = {}
         for cell in CELLS:
-            fitted[cell], (residual, gm_error, gm_zero) = fit_cell(folder, cell, vcm, balance)
+            fitted[cell], (residual, gm_error, gm, gout_residual) = fit_cell(folder, cell, vcm, balance)
             values = fitted[cell]
             print(f"{cell}_gm_ns = {values['a1'] * 1e9:.4f}")
+            print(f"{cell}_gm_ac_ns = {gm * 1e9:.4f}")
             print(f"{cell}_sharpness = {values['sharpness']:.4f}")
             print(f"{cell}_isat_na = {values['isat'] * 1e9:.4f}")
             print(f"{cell}_cm1_per_v = {values['cm1']:.5f}")
             print(f"{cell}_residual_pct = {residual * 100:.4f}")
             print(f"{cell}_gm_error_pct = {gm_error * 100:.4f}")
+            print(f"{cell}_co1_per_v = {values['co1']:.5f}")
             print(f"{cell}_gout_ns = {values['gout'] * 1e9:.5f}")
+            print(f"{cell}_gout_residual_pct = {gout_residual * 100:.4f}")
             print(f"{cell}_vq_v = {values['vq']:.5f}")
             print(f"{cell}_gcm_ns = {values['gcm'] * 1e9:.4f}")
             print(f"{cell}_cin_ff = {values['cin'] * 1e15:.3f}")

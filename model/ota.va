@@ -3,9 +3,13 @@
 //
 // Caveat: the model leaves out noise, mismatch and offset, the output
 // current beyond the fitted input range (it is held at the range's edge),
-// the dependence on the output common mode away from the fitted level,
 // power-down and the bias lines (vbp and vbn set nothing), and temperatures
-// and supplies between the corners it was fitted at. Its output common mode
+// and supplies between the corners it was fitted at. The input common mode
+// and each output's level act only as scales on the fitted current, from
+// curves with the input common mode at vcm and 0.2 V either side and with
+// both outputs held at vcm and 0.25 V either side; a change of the curve's
+// shape with either is bounded by the fit, not modelled. The output
+// conductance is a straight line over 0.4 V a side. Its output common mode
 // is only linearised about the fitted vcmfb level, so wake-up, power-down
 // and overload must be run on the transistors.
 
@@ -30,6 +34,10 @@ module ota_gm(inp, inn, outp, outn, vcmfb, vss);
     parameter real cm1 = 0;
     parameter real cm2 = 0;
 
+    // each side's current scaled by 1 + co1 do + co2 do^2, do its output less vo0
+    parameter real co1 = 0;
+    parameter real co2 = 0;
+
     // output conductance of each side, common-mode control by vcmfb
     parameter real gout = 1e-9 from [0:inf);
     parameter real gcm = 1e-6 from [0:inf);
@@ -38,7 +46,7 @@ module ota_gm(inp, inn, outp, outn, vcmfb, vss);
     parameter real cin = 10e-15 from [0:inf);
     parameter real cout = 10e-15 from [0:inf);
 
-    real vd, dc, u, id, icm;
+    real vd, dc, u, id, icm, dp, dn;
 
     analog begin
         vd = min(max(V(inp, inn), -vfit), vfit);
@@ -48,10 +56,12 @@ module ota_gm(inp, inn, outp, outn, vcmfb, vss);
         id = (1 + cm1 * dc + cm2 * dc * dc) * isat * u / pow(1 + pow(abs(u), sharpness), 1 / sharpness);
 
         icm = -gcm * (V(vcmfb, vss) - vq);
+        dp = V(outp, vss) - vo0;
+        dn = V(outn, vss) - vo0;
 
         // currents delivered into the output nodes
-        I(vss, outp) <+ id / 2 + icm - gout * (V(outp, vss) - vo0);
-        I(vss, outn) <+ -id / 2 + icm - gout * (V(outn, vss) - vo0);
+        I(vss, outp) <+ (1 + co1 * dp + co2 * dp * dp) * id / 2 + icm - gout * dp;
+        I(vss, outn) <+ -(1 + co1 * dn + co2 * dn * dn) * id / 2 + icm - gout * dn;
 
         I(outp, vss) <+ ddt(cout * V(outp, vss));
         I(outn, vss) <+ ddt(cout * V(outn, vss));

@@ -31,8 +31,7 @@ def test_known_shape_is_recovered():
 
 
 def test_degenerated_curve_fits_within_bounds():
-    parameters, (residual, gm_error, gm_zero) = fit.fit_checked(VD, degenerated(VD), "test")
-    assert gm_zero == pytest.approx(160e-9, rel=1e-3)
+    parameters, (residual, gm_error) = fit.fit_checked(VD, degenerated(VD), 160e-9, "test")
     assert parameters[fit.A1] == pytest.approx(160e-9, rel=1e-3)
     assert residual < fit.CURRENT_RESIDUAL
     assert gm_error < fit.GM_RESIDUAL
@@ -41,15 +40,61 @@ def test_degenerated_curve_fits_within_bounds():
 def test_narrow_curve_of_a_missing_degeneration_fits():
     # four times the gm into the same tail: saturated beyond 0.4 V
     current = 230e-9 * np.tanh(650e-9 * VD / 230e-9)
-    parameters, _ = fit.fit_checked(VD, current, "test")
+    parameters, _ = fit.fit_checked(VD, current, 650e-9, "test")
     assert parameters[fit.A1] == pytest.approx(650e-9, rel=1e-2)
 
 
 def test_factor_of_two_is_rejected_by_the_check():
     parameters = fit.fit_curve(VD, degenerated(VD))
-    residual, gm_error, _ = fit.check_fit(VD, 2 * degenerated(VD), parameters)
+    residual, gm_error = fit.check_fit(VD, 2 * degenerated(VD), parameters, 320e-9)
     assert residual > 0.4
     assert gm_error == pytest.approx(0.5, rel=1e-2)
+
+
+@pytest.mark.parametrize("factor", [1.02, 0.98])
+def test_small_signal_gm_two_percent_off_is_rejected(factor):
+    with pytest.raises(fit.FitError, match="gm error"):
+        fit.fit_checked(VD, degenerated(VD), factor * 160e-9, "test")
+
+
+def test_small_signal_gm_not_positive_is_rejected():
+    parameters = fit.fit_curve(VD, degenerated(VD))
+    with pytest.raises(fit.FitError, match="small-signal"):
+        fit.check_fit(VD, degenerated(VD), parameters, -160e-9)
+
+
+def test_fit_that_does_not_converge_fails(monkeypatch):
+    class Stalled:
+        success = False
+    monkeypatch.setattr(fit.optimize, "least_squares", lambda *arguments, **options: Stalled())
+    with pytest.raises(fit.FitError, match="did not converge"):
+        fit.fit_curve(VD, degenerated(VD))
+
+
+def test_output_conductance_known_answer():
+    vod = np.arange(-0.8, 0.8001, 0.04)
+    gout, residual = fit.output_conductance(vod, -0.16e-9 * vod + 1e-12, 200e-9)
+    assert gout == pytest.approx(0.16e-9, rel=1e-6) and residual < 1e-9
+
+
+def test_output_conductance_bent_beyond_the_bound_fails():
+    # a side leaving saturation: 2 nA more at the top of the swing
+    vod = np.arange(-0.8, 0.8001, 0.04)
+    with pytest.raises(fit.FitError, match="straight line"):
+        fit.output_conductance(vod, -0.16e-9 * vod - 2e-9 * np.clip(vod - 0.6, 0, None) / 0.2, 200e-9)
+
+
+def test_output_conductance_of_swapped_sign_fails():
+    vod = np.arange(-0.8, 0.8001, 0.04)
+    with pytest.raises(fit.FitError, match="not positive"):
+        fit.output_conductance(vod, 0.16e-9 * vod, 200e-9)
+
+
+def test_output_level_that_changes_the_shape_fails():
+    fitted = fit.fit_curve(VD, degenerated(VD))
+    held = [degenerated(VD, tail=150e-9), degenerated(VD), degenerated(VD)]
+    with pytest.raises(fit.FitError, match="1.25 V"):
+        fit.scaled(VD, held, fitted, [1.25, 1.5, 1.75], "held at")
 
 
 def test_swapped_sign_is_rejected():
@@ -66,7 +111,7 @@ def test_shape_beyond_the_model_fails_the_bound():
     # a step in gm halfway out cannot be followed by the odd polynomial
     current = degenerated(VD) + 40e-9 * np.clip(np.abs(VD) - 0.3, 0, None) * np.sign(VD) * 20
     with pytest.raises(fit.FitError, match="residual"):
-        fit.fit_checked(VD, current, "test")
+        fit.fit_checked(VD, current, 160e-9, "test")
 
 
 def test_describing_gm_of_a_cubic():
@@ -110,7 +155,7 @@ def test_quadratic_through_three_points():
 
 def card_values():
     values = {name: float(k + 1) for k, name in enumerate(fit.CARD_NAMES)}
-    return values | {"cm1": 0.01, "cm2": -0.02, "gout": 1e-10, "gcm": 1e-7, "vq": 0.9, "cin": 1e-13, "cout": 5e-14}
+    return values | {"cm1": 0.01, "cm2": -0.02, "co1": 0.03, "co2": -0.04, "gout": 1e-10, "gcm": 1e-7, "vq": 0.9, "cin": 1e-13, "cout": 5e-14}
 
 
 def test_cards_name_every_parameter():
@@ -143,6 +188,7 @@ def test_missing_record_fails(tmp_path):
 
 
 def test_garbled_record_fails(tmp_path):
+    write_records(tmp_path)
     for number in range(3):
         shutil.copy(CASES / "garbled.dat", tmp_path / f"curve_{number}.dat")
     with pytest.raises(ValueError):
@@ -150,6 +196,7 @@ def test_garbled_record_fails(tmp_path):
 
 
 def test_record_without_the_cell_fails(tmp_path):
+    write_records(tmp_path)
     for number in range(3):
         (tmp_path / f"curve_{number}.dat").write_text(
             "v(v-sweep) i(vcp_ota_in) i(vcn_ota_in)\n" + "".join(f"{v:.3f} 0 0\n" for v in VD))
@@ -157,33 +204,44 @@ def test_record_without_the_cell_fails(tmp_path):
         fit.fit_cell(tmp_path, "ota", 1.5, {"ota": (0.9, 1e-7)})
 
 
-def write_records(folder, gout=0.16e-9, cin=107e-15, cout=47e-15):
-    """Records of the fit's runs for ota: curves at three common modes, the
+def write_records(folder, gout=0.16e-9, cin=107e-15, cout=47e-15, gm=160e-9, top=1.0):
+    """Records of the fit's runs for ota: curves at three input common
+    modes and three held output levels (the highest scaled by top), the
     output sweep and the admittances at 1 kHz, with the currents split
     between the held outputs as the bench sees them."""
     current = degenerated(VD)
-    for number in range(3):
-        rows = "".join(f"{v:.4f} {i / 2:.9e} {-i / 2:.9e}\n" for v, i in zip(VD, current))
-        (folder / f"curve_{number}.dat").write_text("v(v-sweep) i(vcp_ota) i(vcn_ota)\n" + rows)
-    vod = np.arange(-0.2, 0.2001, 0.02)
+    for name, scales in (("curve", (1.0, 1.0, 1.0)), ("level", (1.0, 1.0, top))):
+        for number, scale in enumerate(scales):
+            rows = "".join(f"{v:.4f} {scale * i / 2:.9e} {-scale * i / 2:.9e}\n" for v, i in zip(VD, current))
+            (folder / f"{name}_{number}.dat").write_text("v(v-sweep) i(vcp_ota) i(vcn_ota)\n" + rows)
+    vod = np.arange(-0.8, 0.8001, 0.04)
     rows = "".join(f"{v:.4f} {-gout * v / 2:.9e} {gout * v / 2:.9e}\n" for v in vod)
     (folder / "output.dat").write_text("v(v-sweep) i(vcp_ota) i(vcn_ota)\n" + rows)
     omega = 2 * np.pi * fit.FREQUENCY
-    (folder / "input_ac.dat").write_text(f"frequency frequency iin_ota iin_ota\n1000 0 0 {omega * cin * 0.5:.9e}\n")
+    (folder / "input_ac.dat").write_text("frequency frequency iin_ota iin_ota gm_ota gm_ota\n"
+                                         f"1000 0 0 {omega * cin * 0.5:.9e} {gm:.9e} 1e-12\n")
     delivered = -omega * cout * 0.5
     (folder / "output_ac.dat").write_text(
         f"frequency frequency i(vcp_ota) i(vcp_ota) i(vcn_ota) i(vcn_ota)\n1000 0 0 {delivered:.9e} 0 {-delivered:.9e}\n")
 
 
 def test_fit_cell_known_answers(tmp_path):
-    write_records(tmp_path)
-    values, (residual, _, gm_zero) = fit.fit_cell(tmp_path, "ota", 1.5, {"ota": (0.92, 110e-9)})
-    assert values["a1"] == pytest.approx(160e-9, rel=1e-3)
+    write_records(tmp_path, top=1.03)
+    values, (residual, gm_error, gm, _) = fit.fit_cell(tmp_path, "ota", 1.5, {"ota": (0.92, 110e-9)})
+    assert values["a1"] == pytest.approx(160e-9, rel=1e-3) and gm == pytest.approx(160e-9)
     assert values["gout"] == pytest.approx(0.16e-9, rel=1e-3)
     assert values["cin"] == pytest.approx(107e-15, rel=1e-3)
     assert values["cout"] == pytest.approx(47e-15, rel=1e-3)
     assert (values["vq"], values["gcm"]) == (0.92, 110e-9)
-    assert abs(values["cm1"]) < 1e-6 and residual < fit.CURRENT_RESIDUAL
+    assert abs(values["cm1"]) < 1e-6 and residual < fit.CURRENT_RESIDUAL and gm_error < fit.GM_RESIDUAL
+    # 3% more at 1.75 V and none at 1.25 V: c1 0.25 + c2 0.0625 = 0.03, c2 0.0625 = c1 0.25
+    assert values["co1"] == pytest.approx(0.06, rel=1e-3) and values["co2"] == pytest.approx(0.24, rel=1e-3)
+
+
+def test_fit_cell_with_a_small_signal_gm_off_fails(tmp_path):
+    write_records(tmp_path, gm=1.02 * 160e-9)
+    with pytest.raises(fit.FitError, match="gm error"):
+        fit.fit_cell(tmp_path, "ota", 1.5, {"ota": (0.92, 110e-9)})
 
 
 def test_fit_cell_with_a_negative_capacitance_fails(tmp_path):

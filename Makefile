@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow fast
 
-.PHONY: all cells check-cells osdi main main-% layout test unit signoff gmid stacks crossings mismatch records linearity plots clean
+.PHONY: all cells check-cells loops osdi main main-% layout test unit signoff gmid stacks crossings mismatch records linearity plots clean
 
 all: cells
 
@@ -18,6 +18,14 @@ $(OSDI): model/ota.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
+# the channel with its common-mode loops cut, for cmfb_loop
+LOOPS := build/loops/channel_open.spice
+
+loops: $(LOOPS)
+
+$(LOOPS): cells/channel.spice tools/open_loops.py
+	$(PYTHON) tools/open_loops.py --out $@
+
 # generated netlists must match their generator
 check-cells: cells
 	git diff --exit-code -- cells/ota.spice cells/ota_in.spice
@@ -25,7 +33,7 @@ check-cells: cells
 MAIN_BENCHES := channel_ac channel_tran channel_supply
 
 # side by side, each in its own folder, output grouped by bench
-main: check-cells layout osdi
+main: check-cells layout osdi loops
 	@$(MAKE) --no-print-directory -j3 -O $(MAIN_BENCHES:%=main-%)
 
 main-%: osdi
@@ -40,7 +48,7 @@ layout:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: check-cells layout osdi
+signoff: check-cells layout osdi loops
 	@for config in $(CONFIGS); do \
 		echo "=== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -59,7 +67,7 @@ stacks: osdi
 	done
 
 # outside CI: tables written into doc/design.rst
-crossings: check-cells layout osdi
+crossings: check-cells layout osdi loops
 	$(PYTHON) tools/crossings.py
 
 mismatch: check-cells layout osdi

@@ -1,48 +1,37 @@
 cmfb_loop: loop gain and enable transient of both common-mode loops
+* written out by tools/open_loops.py from cells/channel.spice (make loops)
+.include $ROOT/build/loops/channel_open.spice
 
+* supply and reference
 vdd vdd 0 {vdd}
-vcm vcm_source 0 {vcm}
-rcm vcm_source vcm 10k
-ccm vcm 0 10p
+vcmref vcmsrc 0 {vcm}
+rcm vcmsrc vcm 100
+xcmdec vcm 0 cap_cmim w=73u l=73u
 
-* enable edge at 20 us, then the channel's own enable and bias blocks
-ven en_source 0 dc {vdd} pwl(0 0 20u 0 22u {vdd})
-ren en_source en 10k
-xenable en enb enbuf vdd 0 enable
-xbias enbuf enb vbp vbn vdd 0 bias
+* enable edge at 20 us
+ven ensrc 0 dc {vdd} pwl(0 0 20u 0 22u {vdd})
+ren ensrc en 10k
 
 * inputs held at vcm
-rinp vcm_source inp 10k
-rinn vcm_source inn 10k
+rsp vcmsrc inp 10k
+rsn vcmsrc inn 10k
 
-* node 1
-x1 inp inn v1p v1n vbp vbn trim1 vdd 0 ota_in
-xq v1n v1p v1p v1n vbp vbn trim1 vdd 0 ota
-x3 outn outp v1p v1n vbp vbn trim1 vdd 0 ota
-xcmfb1 v1p v1n vcm fb1 vbp enb vdd 0 cmfb
+* the channel with both loops cut between each cmfb and its loads
+xdut inp inn vcm en outp outn vdd vdd 0 fb1 trim1 fb2 trim2 channel_open
 
-* loop probes between each cmfb and its loads
+* loop probes in the cuts
 vprobe1 trim1 fb1 dc 0 ac 0
 iprobe1 0 fb1 dc 0 ac 0
 vprobe2 trim2 fb2 dc 0 ac 0
 iprobe2 0 fb2 dc 0 ac 0
-
-* node 1 capacitance, the channel's array
-xc1 v1p v1n 0 cap_array1
-
-* node 2
-x2 v1p v1n outp outn vbp vbn trim2 vdd 0 ota
-xcmfb2 outp outn vcm fb2 vbp enb vdd 0 cmfb
-
-* node 2 capacitance, the channel's array
-xc2 outp outn 0 cap_array2
 
 * adc sampling capacitors
 xadcp outp 0 cap_cmim w=36.5u l=36.5u
 xadcn outn 0 cap_cmim w=36.5u l=36.5u
 
 * the operating point does not converge from zero on these gigaohm nodes
-.nodeset v(v1p)=1.5 v(v1n)=1.5 v(outp)=1.5 v(outn)=1.5 v(fb1)=0.93 v(fb2)=0.93
+.nodeset v(outp)={vcm} v(outn)={vcm} v(xdut.v1p)={vcm} v(xdut.v1n)={vcm}
+.nodeset v(xdut.vbp)={vdd-1.0} v(xdut.vbn)=0.9 v(fb1)=0.93 v(fb2)=0.93
 
 * at the slow corner (0 C) the gigaohm nodes inside the stacks leave the
 * operating point without a solution, so 1 Tohm from each node to ground
@@ -55,7 +44,7 @@ xadcn outn 0 cap_cmim w=36.5u l=36.5u
 
 .control
 op
-let cm1_op_v = (v(v1p)+v(v1n))/2
+let cm1_op_v = (v(xdut.v1p)+v(xdut.v1n))/2
 let cm2_op_v = (v(outp)+v(outn))/2
 print cm1_op_v cm2_op_v
 
@@ -110,9 +99,9 @@ else
 end
 
 * enable edge
-save v1p v1n outp outn vcm
+save xdut.v1p xdut.v1n outp outn vcm
 tran 0.5u 1.5m
-let cm1 = (v(v1p)+v(v1n))/2
+let cm1 = (v(xdut.v1p)+v(xdut.v1n))/2
 let cm2 = (v(outp)+v(outn))/2
 meas tran cm1_v avg cm1 from=1.4m to=1.5m
 meas tran cm2_v avg cm2 from=1.4m to=1.5m

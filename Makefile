@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow fast
 
-.PHONY: all cells check-cells loops osdi main main-% layout test unit signoff gmid stacks crossings mismatch records linearity plots clean
+.PHONY: all cells check-cells loops osdi main main-% layout test unit signoff gmid stacks crossings common-mode mismatch records linearity plots clean
 
 all: cells
 
@@ -69,6 +69,11 @@ stacks: osdi
 # outside CI: tables written into doc/design.rst
 crossings: check-cells layout osdi loops
 	$(PYTHON) tools/crossings.py
+
+# outside CI: cutoff, THD and wake-up at 1.3 and 1.7 V of input common mode
+# at slow and fast, table written into doc/datasheet.rst
+common-mode: check-cells layout osdi
+	$(PYTHON) tools/common_mode.py
 
 mismatch: check-cells layout osdi
 	$(PYTHON) tools/mismatch.py

@@ -9,9 +9,10 @@ xcmdec vcm 0 cap_cmim w=73u l=73u
 ven ensrc 0 {vdd}
 ren ensrc en 10k
 
-* sensor, 10 kohm a side
-vip sp 0 dc {vcm} ac 0.5
-vin sn 0 dc {vcm} ac 0.5 180
+* sensor, 10 kohm a side, its common mode vicm apart from vcm where a run sets it
+.param vicm = {vcm}
+vip sp 0 dc {vicm} ac 0.5
+vin sn 0 dc {vicm} ac 0.5 180
 rsp sp inp 10k
 rsn sn inn 10k
 

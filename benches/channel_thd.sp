@@ -9,9 +9,11 @@ xcmdec vcm 0 cap_cmim w=73u l=73u
 ven ensrc 0 pwl(0 0 10u 0 11u {vdd})
 ren ensrc en 10k
 
-* sensor, 1 Vpp differential at 50 Hz, 10 kohm a side
-vip sp 0 sin({vcm} 0.25 50 0 0 0)
-vin sn 0 sin({vcm} -0.25 50 0 0 0)
+* sensor, 1 Vpp differential at 50 Hz, 10 kohm a side, its common mode
+* vicm apart from vcm where a run sets it
+.param vicm = {vcm}
+vip sp 0 sin({vicm} 0.25 50 0 0 0)
+vin sn 0 sin({vicm} -0.25 50 0 0 0)
 rsp sp inp 10k
 rsn sn inn 10k
 

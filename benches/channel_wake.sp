@@ -9,9 +9,11 @@ xcmdec vcm 0 cap_cmim w=73u l=73u
 ven ensrc 0 pwl(0 0 100u 0 101u {vdd})
 ren ensrc en 10k
 
-* sensor, 0.4 V differential, 10 kohm a side
-vip sp 0 {vcm+0.2}
-vin sn 0 {vcm-0.2}
+* sensor, 0.4 V differential, 10 kohm a side, its common mode vicm apart
+* from vcm where a run sets it
+.param vicm = {vcm}
+vip sp 0 {vicm+0.2}
+vin sn 0 {vicm-0.2}
 rsp sp inp 10k
 rsn sn inn 10k
 

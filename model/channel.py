@@ -98,7 +98,7 @@ def bench_circuit(text, includes, top):
 
 def with_tone(circuit, amplitude, shift):
     """The sensor sources turned into a differential tone of amplitude Vpp
-    about vcm plus shift."""
+    about vicm plus shift."""
     half = amplitude / 4.0
     found = 0
     lines = []
@@ -106,7 +106,7 @@ def with_tone(circuit, amplitude, shift):
         fields = line.split()
         if fields and fields[0].lower() in ("vip", "vin"):
             sign = 1.0 if fields[0].lower() == "vip" else -1.0
-            line = f"{fields[0]} {fields[1]} {fields[2]} sin({{vcm+{shift:g}}} {sign * half:g} {TONE:g} 0 0 0)"
+            line = f"{fields[0]} {fields[1]} {fields[2]} sin({{vicm+{shift:g}}} {sign * half:g} {TONE:g} 0 0 0)"
             found += 1
         lines.append(line)
     if found != 2:

@@ -23,7 +23,7 @@ def test_parse_figures_and_rows():
 
 def test_cell_shows_figures_and_misses():
     figures, rows = crossings.parse("bias_start", "ss_bcs", OUTPUT)
-    text = crossings.cell("bias_start", figures, rows, "")
+    text = crossings.cell(crossings.SHOWN["bias_start"], figures, rows, "")
     assert text == "start_us 158.4, final_na 102, bias_final_current not measured"
 
 
@@ -40,7 +40,7 @@ def test_garbled_figure_fails():
 
 def test_crash_is_written_as_such():
     error = "channel_ac at slow: no line of figures"
-    assert crossings.cell("channel_ac", None, {}, error) == "no figures: " + error
+    assert crossings.cell(crossings.SHOWN["channel_ac"], None, {}, error) == "no figures: " + error
 
 
 def test_table_between_markers(tmp_path):

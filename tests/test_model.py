@@ -294,8 +294,8 @@ def test_bench_circuit_and_tone():
     assert '.include "/a/h.spice"' in circuit and "$ROOT" not in circuit
     assert "xdut inp inn vcm en outp outn vdd vdd 0 channel_model" in circuit
     toned = channel.with_tone(circuit, 1.0, 0.1)
-    assert "vip sp 0 sin({vcm+0.1} 0.25 50 0 0 0)" in toned
-    assert "vin sn 0 sin({vcm+0.1} -0.25 50 0 0 0)" in toned
+    assert "vip sp 0 sin({vicm+0.1} 0.25 50 0 0 0)" in toned
+    assert "vin sn 0 sin({vicm+0.1} -0.25 50 0 0 0)" in toned
 
 
 def test_swap_channel_keeps_the_analyses():

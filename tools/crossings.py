@@ -66,24 +66,31 @@ def parse(bench, corner, text):
     return figures, rows
 
 
-def run(bench, corner):
-    folder = ROOT / "build" / "crossings" / f"{bench}_{corner}"
-    result = subprocess.run(
-        ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)],
-        cwd=ROOT, capture_output=True, text=True)
-    text = result.stdout + result.stderr
+def simulate(config, bench, corner, folder, at=None):
+    """Figures, row verdicts and an error text of one signoff sim run; the
+    figures are None where the run printed none."""
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(folder)]
+    label = corner
+    if at:
+        command += ["--at", at]
+        label = f"{corner} {at}"
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     try:
-        figures, rows = parse(bench, corner, text)
+        figures, rows = parse(bench, label, result.stdout + result.stderr)
     except RunError as error:
-        return bench, corner, None, {}, str(error)
-    return bench, corner, figures, rows, ""
+        return None, {}, str(error)
+    return figures, rows, ""
 
 
-def cell(bench, figures, rows, error):
+def run(bench, corner):
+    return (bench, corner, *simulate(CONFIG, bench, corner, ROOT / "build" / "crossings" / f"{bench}_{corner}"))
+
+
+def cell(shown_names, figures, rows, error):
     if figures is None:
         return "no figures: " + error.replace("|", "/")
-    shown = [f"{name} {figures[name]:.4g}" for name in SHOWN[bench] if name in figures]
-    missing = [name for name in SHOWN[bench] if name not in figures]
+    shown = [f"{name} {figures[name]:.4g}" for name in shown_names if name in figures]
+    missing = [name for name in shown_names if name not in figures]
     shown += [f"{name} missing" for name in missing]
     verdicts = [f"{row} {verdict}" for row, verdict in sorted(rows.items())
                 if verdict != "met" and not row.endswith("_stretch")]
@@ -97,7 +104,7 @@ def table(results):
         line = [bench]
         for corner in CORNERS:
             figures, rows, error = results[bench, corner]
-            line.append(cell(bench, figures, rows, error))
+            line.append(cell(SHOWN[bench], figures, rows, error))
         body.append(line)
     out = [".. list-table::", "   :header-rows: 1", ""]
     for line in [header] + body:

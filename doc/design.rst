@@ -311,7 +311,7 @@ Bias and enable
 ---------------
 
 A beta multiplier of one PMOS unit against eight, each well on its own source,
-sets 80 nA with 2.1 Mohm of rppd (n UT ln 8 across the resistor). An NMOS
+sets 80 nA with 1.08 Mohm of rppd (n UT ln 8 across the resistor). An NMOS
 mirror gives vbn as the replica of one fixed load stack, and a widened copy
 drives 100 nA into a replica of one tail stack for vbp. The start-up pushes
 current into vbn while the core's copy on its sense node is low, and is off once

@@ -31,11 +31,14 @@ main: check-cells layout osdi
 main-%: osdi
 	signoff sim signoff/channel.toml $* --corner tt --out build/main/$*
 
-# the drawn ota, ota_in and integrator arrays; the scripts need KLayout's Python
+# the drawn ota, ota_in, integrator arrays, bias and clamp; the scripts need
+# KLayout's Python, and the clamp's own extraction KLayout and Magic
 layout:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it must name a Python that imports klayout"; exit 1; }
 	$(PYTHON_EXE) layout/ota.py
 	$(PYTHON_EXE) layout/caps.py
+	$(PYTHON_EXE) layout/clamp.py
+	$(PYTHON) layout/extract_clamp.py
 
 unit:
 	$(PYTHON) -m pytest -q tests

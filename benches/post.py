@@ -136,6 +136,39 @@ def overload(folder, release=30e-3):
     ]
 
 
+def clamp(folder, fall=8e-3, edge=50e-6, down=3e-3, margin=0.2e-3):
+    """Outputs against vadc while vadc and vcm are down, overloaded, and the
+    recovery after their return with the dc input.
+
+    The window opens margin after vadc reaches 0 V: the charge on the output
+    nodes leaves through the clamp during the fall, and the rows judge what
+    OTA 2 keeps pushing afterwards. That edge current is printed apart.
+    """
+    back = fall + 2 * edge + down
+    _, columns = measure.read_wrdata(folder / "clamp_overload.dat")
+    time = next(iter(columns.values()))
+    plus, minus = measure.column(columns, "v(outp)"), measure.column(columns, "v(outn)")
+    vadc, current = measure.column(columns, "v(vadc)"), measure.column(columns, "iadc")
+    window = (time >= fall + edge + margin) & (time <= fall + edge + down)
+    fault = (time >= fall) & (time <= back)
+    if np.count_nonzero(window) < 2 or time[-1] <= back:
+        raise ValueError("the overload record does not cover the fault")
+    above = np.maximum(plus, minus) - vadc
+
+    columns, time, plus, minus = outputs(folder / "clamp_dc.dat")
+    if time[-1] <= back:
+        raise ValueError("the dc record ends before vadc and vcm return")
+    difference = plus - minus
+    return [
+        ("above_vadc_v", float(np.max(above[window]))),
+        ("adc_current_ua", float(np.max(current[window])) * 1e6),
+        ("edge_current_ua", float(np.max(current[fault])) * 1e6),
+        ("recovery_ms", measure.settle_time(time, [difference, plus, minus], back, 0.01) * 1e3),
+        ("final_cm_v", measure.final_value(time, (plus + minus) / 2)),
+        ("final_vdiff_v", measure.final_value(time, difference)),
+    ]
+
+
 def bias_start(folder, starts=(("a", 100e-6), ("b", 10e-6))):
     """Start-up of the tail-current copy in both cases, from the enable edge
     (a) and from the start of the supply ramp (b); the later one counts."""
@@ -303,6 +336,7 @@ BENCHES = {
     "overload": overload,
     "bias_start": bias_start,
     "channel_noise": channel_noise,
+    "clamp": clamp,
 }
 
 

@@ -198,6 +198,81 @@ def test_overload_known_answer(tmp_path, driven):
     assert figures["final_vdiff_v"] == [pytest.approx(0.1, abs=1e-4)]
 
 
+# clamp
+
+CLAMP_BACK = 8e-3 + 2 * 50e-6 + 3e-3
+
+
+def write_clamp(folder, high, low, current, tau=1e-3):
+    """Overload: vadc and vcm lost from 8 to 11.1 ms, the higher output 0.55 V over vadc with
+    a 1 uA spike at the fall. Dc: both outputs recover exponentially from 0 V after the return."""
+    time = np.linspace(0.0, 26e-3, 26001)
+    down = (time >= 8.05e-3) & (time <= 11.05e-3)
+    vadc = np.where(down, 0.0, 3.3)
+    spike = np.where((time >= 8.0e-3) & (time < 8.06e-3), 1e-6, 0.0)
+    iadc = np.where(down, current, -2e-11) + spike
+    outputs = {"high": np.where(down, 0.55, 2.07), "low": np.where(down, 0.1, 0.89)}
+    write_wrdata(folder / "clamp_overload.dat", ["time", "v(outp)", "v(outn)", "v(vadc)", "iadc"],
+                 [time, outputs[high], outputs[low], vadc, iadc])
+    after = np.clip(time - CLAMP_BACK, 0.0, None)
+    recover = np.where(time < CLAMP_BACK, 0.0, 1.0 - np.exp(-after / tau))
+    plus, minus = np.where(down, 0.45, 1.7 * recover), np.where(down, 0.2, 1.3 * recover)
+    before = time < 8e-3
+    plus, minus = np.where(before, 1.7, plus), np.where(before, 1.3, minus)
+    write_wrdata(folder / "clamp_dc.dat", ["time", "v(outp)", "v(outn)", "v(vadc)", "iadc"],
+                 [time, plus, minus, vadc, iadc])
+
+
+@pytest.mark.parametrize("high, low", [("high", "low"), ("low", "high")])
+def test_clamp_known_answer(tmp_path, high, low):
+    write_clamp(tmp_path, high, low, 40e-9)
+    code, figures = run_post("clamp", tmp_path)
+    assert code == 0
+    assert figures["above_vadc_v"] == [pytest.approx(0.55, abs=1e-6)]
+    assert figures["adc_current_ua"] == [pytest.approx(0.04, rel=1e-6)]
+    assert figures["edge_current_ua"] == [pytest.approx(1.04, rel=1e-3)]
+    # outp leaves its 1% band last, at tau ln(100)
+    assert figures["recovery_ms"] == [pytest.approx(math.log(100.0), rel=0.01)]
+    assert figures["final_cm_v"] == [pytest.approx(1.5, abs=1e-4)]
+    assert figures["final_vdiff_v"] == [pytest.approx(0.4, abs=1e-4)]
+
+
+def test_clamp_current_sign(tmp_path):
+    # current out of vadc is no current into it
+    write_clamp(tmp_path, "high", "low", -40e-9)
+    code, figures = run_post("clamp", tmp_path)
+    assert code == 0
+    assert figures["adc_current_ua"] == [pytest.approx(-0.04, rel=1e-6)]
+
+
+def test_clamp_short_record_fails(tmp_path):
+    write_clamp(tmp_path, "high", "low", 40e-9)
+    for name in ("clamp_overload.dat", "clamp_dc.dat"):
+        lines = (tmp_path / name).read_text().splitlines()
+        (tmp_path / name).write_text("\n".join(lines[:10001]) + "\n")
+    code, figures = run_post("clamp", tmp_path)
+    assert code != 0
+    assert figures == {}
+
+
+@pytest.mark.parametrize("missing", ["clamp_overload.dat", "clamp_dc.dat"])
+def test_clamp_missing_record_fails(tmp_path, missing):
+    write_clamp(tmp_path, "high", "low", 40e-9)
+    (tmp_path / missing).unlink()
+    code, figures = run_post("clamp", tmp_path)
+    assert code != 0
+    assert figures == {}
+
+
+@pytest.mark.parametrize("garbled", ["clamp_overload.dat", "clamp_dc.dat"])
+def test_clamp_garbled_record_fails(tmp_path, garbled):
+    write_clamp(tmp_path, "high", "low", 40e-9)
+    (tmp_path / garbled).write_text((CASES / "garbled.dat").read_text())
+    code, figures = run_post("clamp", tmp_path)
+    assert code != 0
+    assert figures == {}
+
+
 # channel_ac
 
 def test_channel_ac_first_order(tmp_path):

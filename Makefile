@@ -37,6 +37,7 @@ layout:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it must name a Python that imports klayout"; exit 1; }
 	$(PYTHON_EXE) layout/ota.py
 	$(PYTHON_EXE) layout/caps.py
+	$(PYTHON_EXE) layout/bias.py
 	$(PYTHON_EXE) layout/clamp.py
 	$(PYTHON) layout/extract_clamp.py
 

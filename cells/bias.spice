@@ -13,9 +13,10 @@ xm2f dm pg sr sr sg13_hv_pmos w=10u l=2u ng=1
 xm2g dm pg sr sr sg13_hv_pmos w=10u l=2u ng=1
 xm2h dm pg sr sr sg13_hv_pmos w=10u l=2u ng=1
 
-* core resistor, 2 x 1067 um of rppd for 80 nA at 27 C
-xr1 vdd rm vss rppd w=0.5u l=1067u
-xr2 rm sr vss rppd w=0.5u l=1067u
+* core resistor, 2 x 1067 um of rppd for 80 nA at 27 C, each drawn as 32
+* segments of 32.64 um with 31 bends, which the model counts as 1067.02 um
+xr1 vdd rm vss rppd w=0.5u l=32.64u b=31
+xr2 rm sr vss rppd w=0.5u l=32.64u b=31
 
 * nmos mirror, the diode side is the vbn replica of one fixed load stack (80 nA)
 xmnb1 vbn vbn mnb_1 vss sg13_hv_nmos w=2u l=10u ng=1
@@ -52,7 +53,7 @@ xmp5 mp_4 vbp mp_5 vdd sg13_hv_pmos w=4u l=10u ng=1
 xmp6 mp_5 vbp mp_6 vdd sg13_hv_pmos w=4u l=10u ng=1
 xmp7 mp_6 vbp vbp vdd sg13_hv_pmos w=4u l=10u ng=1
 
-* 100 nA into the vbp replica, the load stack widened by 1.25
+* about 100 nA into the vbp replica, the load stack widened from 2 to 2.45 um
 xmq1 vbp vbn mq_1 vss sg13_hv_nmos w=2.45u l=10u ng=1
 xmq2 mq_1 vbn mq_2 vss sg13_hv_nmos w=2.45u l=10u ng=1
 xmq3 mq_2 vbn mq_3 vss sg13_hv_nmos w=2.45u l=10u ng=1
@@ -71,7 +72,7 @@ xmq12 mq_11 vbn vss vss sg13_hv_nmos w=2.45u l=10u ng=1
 * own copy on xmy lifts y. nothing in this group conducts once y is up.
 * xms2 is four 0.5/10 units in series (w/l of 1/80) to soften the kick, so vbn
 * overshoots to 1.2 V at fast instead of 1.78 V and the loads turn on gently;
-* xmy copies a quarter of the core current, and xmyc keeps y low against the well
+* xmy copies a fifth of the core current, and xmyc keeps y low against the well
 * coupling of a fast ramp.
 xms1 si enb vdd vdd sg13_hv_pmos w=1u l=1u ng=1
 xms2a vbn y s_1 vdd sg13_hv_pmos w=0.5u l=10u ng=1
@@ -82,7 +83,8 @@ xmy y pg vdd vdd sg13_hv_pmos w=2u l=2u ng=1
 xmyr y enb vss vss sg13_hv_nmos w=0.5u l=1u ng=1
 xmyc vss y vss vss sg13_hv_nmos w=4u l=4u ng=1
 
-* power-down gating, small switches since none carries current when closed
+* power-down gating, small switches: only xgs carries current when closed,
+* the core branch of 80 nA.
 * xgs opens the 80 um of xm2 from vbn, whose leakage would otherwise reach 0.7 nA at ff and 70 C
 xgp1 pg en vdd vdd sg13_hv_pmos w=1u l=1u ng=1
 xgp2 vbp en vdd vdd sg13_hv_pmos w=1u l=1u ng=1

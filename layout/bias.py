@@ -51,9 +51,8 @@ PMOS_ROW = [
 TRACKS = {
     "nmos": ({"vss": 0, "enb": 1, "y": 2, "vbn": 3},
              {"vss": 0, "vbn": 1, "pg": 2, "vbp": 3, "y": 4}),
-    "rppd": ({"vdd": 0, "rm": 1, "sr": 2}, {}),
     "pair": ({"sr": 0, "vdd": 1, "pg": 2}, {"sr": 0, "vdd": 1, "dm": 2, "pg": 3}),
-    "pmos": ({"vdd": 0, "vbp": 1, "en": 2, "enb": 3, "vbn": 4, "y": 5, "pg": 6},
+    "pmos": ({"vdd": 0, "vbp": 1, "en": 2, "enb": 3, "vbn": 4, "y": 5, "pg": 6, "rm": 7, "sr": 8},
              {"vdd": 0, "pg": 1, "vbp": 2, "dm": 3, "vbn": 4, "si": 5, "y": 6}),
 }
 
@@ -252,10 +251,9 @@ def transistor_row(drawing, devices, groups, tracks, y, wells=None):
     return below, above, bounds
 
 
-def resistor_row(drawing, devices, names, y):
-    """Serpentines side by side, both ends of each at the bottom."""
+def resistors(drawing, devices, names, x, y):
+    """Serpentines side by side from x, both ends of each at the bottom."""
     below = []
-    x = drawing.row_x + 1.5
     body = db.DBox()
     for name in names:
         nets, model, parameters = devices.pop(name)
@@ -290,14 +288,16 @@ def draw():
     y = tie(0.0)
     for key, groups, wells in (("nmos", NMOS_ROW, None), ("pair", PAIR_ROW, ["sr", "vdd", "sr"]),
                                ("pmos", PMOS_ROW, ["vdd"])):
-        if key == "pair":
-            below, box = resistor_row(drawing, devices, ["xr1", "xr2"], y + reserve(TRACKS["rppd"][0]) + 0.7)
-            y = tie(route(below, [], TRACKS["rppd"], box, y) + 0.6)
-            rows.append(box)
         tracks = TRACKS[key]
-        below, above, box = transistor_row(drawing, devices, groups, tracks, y + reserve(tracks[0]) + WELL_MARGIN,
-                                           wells)
-        y = tie(route(below, above, tracks, box, y) + 0.6)
+        base = y + reserve(tracks[0]) + WELL_MARGIN
+        below, above, box = transistor_row(drawing, devices, groups, tracks, base, wells)
+        top = route(below, above, tracks, box, y) if key != "pmos" else None
+        if key == "pmos":
+            # the core resistor beside the top row, on the row's lower tracks
+            ends, body = resistors(drawing, devices, ["xr1", "xr2"], box[2] + 3.0, base)
+            top = max(route(below + ends, above, tracks, box, y), body[3])
+            box = (box[0], box[1], body[2], top)
+        y = tie(top + 0.6)
         rows.append(box)
     if devices:
         sys.exit(f"bias: not drawn: {', '.join(sorted(devices))}")

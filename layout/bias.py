@@ -3,7 +3,7 @@
 import re
 import sys
 
-from draw import LAYERS, PAD, PITCH, ROOT, WIRE, Canvas, db, snap, um
+from draw import PAD, PITCH, ROOT, WIRE, Canvas, db, um
 import views
 
 MODELS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "rppd": "rppd"}
@@ -28,7 +28,8 @@ NMOS_ROW = [
     ("vss", [("2u", "10u", "vss")]),
     ("vbn", [f"xmq{k}" for k in range(1, 13)]),
     ("vss", [("2.45u", "10u", "vss")]),
-    ("enb", ["xgn", "xmyr"]),
+    ("enb", ["xgn"]),
+    ("enb", ["xmyr"]),
     ("y", ["xmyc"]),
 ]
 PAIR_ROW = [
@@ -167,9 +168,8 @@ def transistor_row(drawing, devices, groups, tracks, y, wells=None):
     and above and the row's bounds.
     """
     places = units(devices, groups, tracks[0] | tracks[1])
-    model = places[0]["model"]
-    pcell = MODELS[model]
-    above, below, jumps = [], [], []
+    pcell = MODELS[places[0]["model"]]
+    above, below = [], []
     x = drawing.row_x + GROUP_GAP
     well_spans, well_start = [], x - GROUP_GAP
     placed, previous = [], None

@@ -12,8 +12,10 @@ PAD_OUT = 2.12
 STRIP_OUT = 1.26
 STRIP_LOW, STRIP_HIGH = 3.74, 33.32
 
-# bodies this far apart have their outside strips overlap, which joins them
-GAP = 3.0
+# bodies this far apart have their outside strips overlap, which joins them:
+# the pad strips stick out 2.12 um, the vadc strips of the middle pair 1.22 um
+PAD_GAP = 3.0
+MIDDLE_GAP = 2.0
 BAR = 0.9
 BAR_CLEAR = 2.0
 
@@ -60,11 +62,8 @@ def draw():
     drawing = Drawing("clamp")
 
     # left to right: vss diode, vadc diode | vadc diode, vss diode, the minus half mirrored
-    pitch = BODY_W + GAP
     row = [("diodevss_2kv", True), ("diodevdd_2kv", False), ("diodevdd_2kv", True), ("diodevss_2kv", False)]
-    lefts = [k * pitch for k in range(4)]
-    lefts[2] -= GAP - 2.0
-    lefts[3] -= GAP - 2.0
+    lefts = [0.0, BODY_W + PAD_GAP, 2 * BODY_W + PAD_GAP + MIDDLE_GAP, 3 * BODY_W + 2 * PAD_GAP + MIDDLE_GAP]
     for (model, mirrored), left in zip(row, lefts):
         drawing.esd(model, left, mirrored)
     right = lefts[3] + BODY_W

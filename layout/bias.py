@@ -127,6 +127,10 @@ def units(devices, groups, tracks):
     """
     places = []
     kinds = set()
+    for _, members in groups:
+        for member in members:
+            if isinstance(member, str) and member != "|" and member not in devices:
+                sys.exit(f"bias: {member} is not in cells/bias.spice")
     kind = next(devices[member][1] for _, members in groups for member in members
                 if isinstance(member, str) and member != "|")
     for index, (gate, members) in enumerate(groups):

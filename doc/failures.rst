@@ -241,3 +241,55 @@ so two layout runs that start together delete each other's file; six imports
 started at once failed five times. ``layout/kit_pcells.py`` now gives each
 layout run a temp folder of its own before the import, and six imports at
 once then all load. Three earlier CI runs had passed by the timing alone.
+
+A clamp that could never conduct
+--------------------------------
+
+The first output clamp was two antenna diodes from each output to the
+channel's own vdd and vss. The OTAs cannot drive an output past either rail
+(overload holds the outputs at 0.88 and 2.08 V at tt), and the kit models
+those diodes in reverse only, so no bench could ever see the clamp act. Each
+output now has the kit's ESD diodes diodevdd_2kv to vadc, the ADC's own
+supply, and diodevss_2kv to vss, whose forward conduction the kit models. The
+clamp bench loses vadc and vcm together under a running, overloaded channel
+and holds the outputs within 0.7 V of vadc.
+
+Loop bench beside the real top level
+------------------------------------
+
+cmfb_loop built its own copy of both integrators around the broken loops, so
+the wire loads and the clamp of cells/channel.spice were missing from the
+phase-margin rows and a later change to the top level would never reach them.
+tools/open_loops.py now writes the top level itself with each load-gate line
+cut between its cmfb and the OTAs it trims (``make loops``), and the bench
+closes both loops through its probes. At tt the margins moved from 68.2 and
+79.9 to 68.0 and 80.4 degrees (cmfb_loop, tt, OTAs and arrays extracted).
+
+A gm check that could not fire
+------------------------------
+
+The model fit held a1 to the slope at zero of the measured curve with a
+heavily weighted row and then checked a1 against that same slope, so every
+fit printed a gm error of 0%, and a start of its own Levenberg-Marquardt loop
+that stalled was returned as converged. model/fit.py now fits with SciPy's
+least_squares, takes a fit from a start only where the solver reports
+convergence, and holds a1 within 1% of the gm of the 1 kHz AC run of the same
+deck, which the DC curve does not enter. At tt a1 and the AC gm agree within
+0.002% (model, tt).
+
+Dummies kept by LVS in the bias mirror row
+------------------------------------------
+
+The first drawn bias had the dummies of its mirror row on the row's gate line,
+with only their sources and drains on the supply. netgen keeps a device unless
+all its pins are on one net, so the layout had 40 NMOS against 39 in the
+schematic (signoff run signoff/bias.toml, lvs). Each dummy now has its own
+gate contact on its supply net, and LVS matches.
+
+Clamp leakage hidden by gmin
+----------------------------
+
+The first run of the clamp's leakage gave -0.3 to -0.6 pA per output, the
+current of ngspice's default 1 pS gmin across each junction rather than the
+femtoamperes of the diodes (clamp_dc, fast). benches/clamp_dc.sp sets gmin
+to 1e-18.

@@ -37,7 +37,9 @@ layout:
 	$(PYTHON_EXE) layout/ota.py
 	$(PYTHON_EXE) layout/caps.py
 
-unit:
+# the coupling tests read the extracted ota and ota_in
+unit: layout
+	signoff extract signoff/ota.toml ota ota_in
 	$(PYTHON) -m pytest -q tests
 
 signoff: check-cells layout osdi

@@ -1,0 +1,4 @@
+* cut off before its .ends
+.subckt pair inp inn vdd vss
+Cw0 sa vdd 1.25e-15
+Cw1 sb vdd 1.25e-15

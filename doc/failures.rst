@@ -293,3 +293,23 @@ The first run of the clamp's leakage gave -0.3 to -0.6 pA per output, the
 current of ngspice's default 1 pS gmin across each junction rather than the
 femtoamperes of the diodes (clamp_dc, fast). benches/clamp_dc.sp sets gmin
 to 1e-18.
+
+Shared tracks that reached one side only
+----------------------------------------
+
+In the first mirrored wiring of the OTA cores, the vdd and vss tracks stopped
+at their own Metal3 lines on the left, so they ran beside the a-side tracks
+for about 25 um more than beside the b side, and outn to vdd read 7.4 fF
+against 6.0 fF for outp (signoff extract signoff/ota.toml). The shared tracks
+and the gate lines now run on to the mirror position of their lines.
+
+Mirrored track order that left sa and sb apart
+----------------------------------------------
+
+With each channel's track order reversing into itself with a and b swapped,
+sb to vss still read 1.1 to 1.2 fF above sa to vss, most of it in the pair's
+source channel, where one net lies beside the tie strip, and each load row's
+gate line coupled to one output only (signoff extract signoff/ota.toml). Each
+pair of a and b nets now changes tracks at the cell's axis, one on Metal1 and
+the other on Metal3, so each net runs half its length on either track, and
+every mirrored pair of couplings lies within 0.2 fF (tests/test_coupling.py).

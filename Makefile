@@ -31,11 +31,13 @@ main: check-cells layout osdi
 main-%: osdi
 	signoff sim signoff/channel.toml $* --corner tt --out build/main/$*
 
-# the drawn ota, ota_in and integrator arrays; the scripts need KLayout's Python
+# the drawn ota, ota_in, integrator arrays, cmfb and enable; the scripts need KLayout's Python
 layout:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it must name a Python that imports klayout"; exit 1; }
 	$(PYTHON_EXE) layout/ota.py
 	$(PYTHON_EXE) layout/caps.py
+	$(PYTHON_EXE) layout/cmfb.py
+	$(PYTHON_EXE) layout/enable.py
 
 unit:
 	$(PYTHON) -m pytest -q tests

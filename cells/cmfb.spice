@@ -1,11 +1,27 @@
 .subckt cmfb outp outn vcm vcmfb vbp enb vdd vss
 
-* sense
-* the kit's rhigh model narrows w by 0.08 um in all, so 10190 um at w = 0.5 um gives 33 Mohm
-xrsp outp sense vss rhigh w=0.5u l=10190u ; 33 Mohm, 5.3/G of node loss
-xrsn outn sense vss rhigh w=0.5u l=10190u ; matches xrsp
+* sense, each resistor eight serpentine units in series, interleaved with the other's
+* a unit is written as the PCell draws it, 16 segments of l with b = 15 bends; the kit's
+* model adds 0.68 um a bend, so eight units make 10190 um at w = 0.5 um, and as it
+* narrows w by 0.08 um in all, 33 Mohm
+xrsp1 outp rsp_1 vss rhigh w=0.5u l=78.97u b=15 ; 33 Mohm in all, 5.3/G of node loss
+xrsp2 rsp_1 rsp_2 vss rhigh w=0.5u l=78.97u b=15
+xrsp3 rsp_2 rsp_3 vss rhigh w=0.5u l=78.97u b=15
+xrsp4 rsp_3 rsp_4 vss rhigh w=0.5u l=78.97u b=15
+xrsp5 rsp_4 rsp_5 vss rhigh w=0.5u l=78.97u b=15
+xrsp6 rsp_5 rsp_6 vss rhigh w=0.5u l=78.97u b=15
+xrsp7 rsp_6 rsp_7 vss rhigh w=0.5u l=78.97u b=15
+xrsp8 rsp_7 sense vss rhigh w=0.5u l=78.97u b=15
+xrsn1 outn rsn_1 vss rhigh w=0.5u l=78.97u b=15 ; matches xrsp1 to xrsp8
+xrsn2 rsn_1 rsn_2 vss rhigh w=0.5u l=78.97u b=15
+xrsn3 rsn_2 rsn_3 vss rhigh w=0.5u l=78.97u b=15
+xrsn4 rsn_3 rsn_4 vss rhigh w=0.5u l=78.97u b=15
+xrsn5 rsn_4 rsn_5 vss rhigh w=0.5u l=78.97u b=15
+xrsn6 rsn_5 rsn_6 vss rhigh w=0.5u l=78.97u b=15
+xrsn7 rsn_6 rsn_7 vss rhigh w=0.5u l=78.97u b=15
+xrsn8 rsn_7 sense vss rhigh w=0.5u l=78.97u b=15
 * bottom plates on the node side, so the sense node carries only the top plates
-xcsp sense outp cap_cmim w=25.8u l=25.8u ; 1 pF, cancels the body pole of xrsp
+xcsp sense outp cap_cmim w=25.8u l=25.8u ; 1 pF, cancels the body pole of xrsp1 to xrsp8
 xcsn sense outn cap_cmim w=25.8u l=25.8u ; matches xcsp
 
 * tail
@@ -17,11 +33,16 @@ xmt5 mt_4 vbp mt_5 vdd sg13_hv_pmos w=1.6u l=10u ng=1
 xmt6 mt_5 vbp mt_6 vdd sg13_hv_pmos w=1.6u l=10u ng=1
 xmt7 mt_6 vbp tail vdd sg13_hv_pmos w=1.6u l=10u ng=1
 
-* error pair
-xrda tail sa vss rhigh w=0.5u l=2700u ; 8.7 Mohm, sets the loop crossover near 2 kHz
-xrdb tail sb vss rhigh w=0.5u l=2700u ; matches xrda
-xmpa dump sense sa sa sg13_hv_pmos w=4u l=10u ng=1 ; 40 um2 for under 1 mV of offset
-xmpb vcmfb vcm sb sb sg13_hv_pmos w=4u l=10u ng=1 ; matches xmpa
+* error pair, each degeneration resistor two serpentine units of 2700 um in all,
+* each transistor two halves in parallel
+xrda1 tail rda_1 vss rhigh w=0.5u l=83.74u b=15 ; 8.7 Mohm in all, sets the loop crossover near 2 kHz
+xrda2 rda_1 sa vss rhigh w=0.5u l=83.74u b=15
+xrdb1 tail rdb_1 vss rhigh w=0.5u l=83.74u b=15 ; matches xrda1 and xrda2
+xrdb2 rdb_1 sb vss rhigh w=0.5u l=83.74u b=15
+xmpa1 dump sense sa sa sg13_hv_pmos w=2u l=10u ng=1 ; two halves make 40 um2 for under 1 mV of offset
+xmpa2 dump sense sa sa sg13_hv_pmos w=2u l=10u ng=1
+xmpb1 vcmfb vcm sb sb sg13_hv_pmos w=2u l=10u ng=1 ; matches xmpa1 and xmpa2
+xmpb2 vcmfb vcm sb sb sg13_hv_pmos w=2u l=10u ng=1
 
 * load-gate diode, one trim stack of the ota
 xmd1 vcmfb vcmfb md_1 vss sg13_hv_nmos w=0.5u l=10u ng=1 ; 20 nA here gives 20 nA a trim stack

@@ -472,6 +472,79 @@ extracted arrays in their place channel_ac at tt gives 290.4 Hz against
 outside the repository that adds the arrays' layouts to signoff/channel.toml,
 extracted OTAs and arrays).
 
+Layout of cmfb and enable
+-------------------------
+
+``layout/cmfb.py`` and ``layout/enable.py`` draw the two leaf blocks with the
+kit's PCells into ``build/layout/`` (``make layout``). Each reads its sizes,
+units and chains from its netlist in ``cells/`` through ``read_netlist`` of
+``layout/draw.py``, which stops on a line it cannot read, and each wires with
+a written-out place for every net: Metal1 stubs from the terminals to one
+Metal2 track a net, with no router.
+
+In cmfb each 33 Mohm sense resistor is eight serpentine units in series and
+each degeneration resistor two, written in the netlist as the PCell draws
+them (16 segments of 78.97 um and of 83.74 um, 15 bends); at tt the chains
+give 32.999 and 8.744 Mohm against 32.998 and 8.743 Mohm for the one-piece
+resistors they replace. Each half of the error pair is two units of 2 um in
+parallel. The rows, from the bottom:
+
+- a p+ tie strip, and on it the load-gate diode and the matching diode, each
+  a row of 12 separate units with a dummy at each end on vss, mirrored about
+  the middle, and the three power-down switches;
+- the tail, 7 separate units in one n-well with a dummy and a tap at each
+  end, and the error pair a b b a between two dummies, in three wells (the
+  dummy and a1 on sa, b1 and b2 on sb, a2 and the dummy on sa), its own
+  mirror image; the two bypass cmims stand at the ends of this band;
+- one row of rhigh serpentines: the units of xrsp and xrsn in turn, xrsp from
+  outp at the left end and xrsn from outn at the right, with xrda xrdb xrdb
+  xrda in the middle, so the row is its own mirror image with plus and minus
+  exchanged; a p+ tie strip above it closes the ring with the two strips up
+  the sides.
+
+The switches of outp and outn, the cmims and the Metal3 lines of outp and outn
+mirror each other at the two edges; the hops of xrsp and xrsn run on
+neighbouring Metal2 tracks. enable is its two inverters side by side, nmos on
+a p+ tie strip and pmos under an n+ tie strip, each output a straight Metal1
+line and enb one Metal2 track.
+
+.. list-table:: Drawn leaf blocks (``make layout``, signoff run signoff/cmfb.toml and signoff/enable.toml)
+   :header-rows: 1
+
+   * - cell
+     - size
+     - area
+     - extracted wiring capacitance
+   * - cmfb
+     - 252.5 x 128.5 um
+     - 32431 um2
+     - 238 fF on its nets (sense 40 fF, outp 16 fF, outn 15 fF), and 1.70 pF
+       more on the 20 serpentine bodies, which float
+   * - enable
+     - 12.5 x 29.9 um
+     - 375 um2
+     - 11 fF
+
+.. image:: cmfb_layout.png
+   :width: 90%
+
+.. image:: enable_layout.png
+   :width: 12%
+
+Both configurations run the kit's DRC (zero errors), LVS (match) and a
+capacitance-only extraction, with the channel's corners. cmfb_dc holds outp and
+outn together through 10 kohm a side and sweeps their common mode about vcm;
+where the matching diode's voltage equals the load-gate diode's the pair's
+currents are equal, and that common mode less vcm is the offset: under
+0.01 mV at tt, slow and fast, held to 5 mV, a tenth of the 50 mV that the
+channel's final-common-mode rows allow. 30 mismatch samples at tt spread from
+-4.3 to +4.2 mV (sigma 2.3 mV). The bench keeps 1000 Tohm from each node to
+ground rather than the 1 Tohm of the channel benches: 1 Tohm on each inner
+node of the two sense chains pulls the sense node 0.3 to 0.9 mV below the
+outputs, the whole figure. enable_dc sweeps en through the supply: enbuf
+crosses vdd/2 at 0.482 to 0.486 of vdd at 3.0 and 3.6 V at every corner, held
+to 0.3 to 0.7.
+
 Behavioural model
 -----------------
 

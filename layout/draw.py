@@ -1,7 +1,9 @@
 """Primitives shared by the layout scripts: kit PCells, boxes, vias and gate contacts on a 5 nm grid."""
 
 import os
+import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,6 +26,38 @@ PAD = 0.6
 # via landings of 0.39 um meet the 0.144 um2 minimum area of a lone landing
 # and stay clear of the wide-line spacing
 LANDING = 0.39
+
+
+# terminals of each model a schematic may use, and the sizes it may give them
+MODELS = {"sg13_hv_nmos": 4, "sg13_hv_pmos": 4, "rhigh": 3, "rppd": 3, "cap_cmim": 2}
+SIZE = re.compile(r"(w|l)=(\d+(?:\.\d+)?u)|(ng|b)=(\d+)")
+
+Device = namedtuple("Device", "nets model params")
+
+
+def read_netlist(name, path=None):
+    """Ports and devices of subcircuit NAME in cells/NAME.spice (or path), each device
+    (nets, model, PCell parameters) by name in the order written; exits naming the first
+    line it cannot read."""
+    path = Path(path) if path else ROOT / "cells" / f"{name}.spice"
+    ports, devices = None, {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith("*") or words == [".ends", name]:
+            continue
+        if words[0] == ".subckt" and len(words) > 2 and words[1] == name and ports is None:
+            ports = words[2:]
+            continue
+        model = next((word for count, word in enumerate(words) if MODELS.get(word) == count - 1), None)
+        sizes = [SIZE.fullmatch(word) for word in words[MODELS.get(model, 0) + 2:]]
+        if (ports is None or model is None or not words[0].startswith("x") or words[0] in devices
+                or not all(sizes) or {"w", "l"} - {size[1] for size in sizes}):
+            sys.exit(f"{name}: cannot read line {number}: {line.strip()}")
+        params = {size[1] or size[3]: size[2] or int(size[4]) for size in sizes}
+        devices[words[0]] = Device(tuple(words[1:MODELS[model] + 1]), model, params)
+    if ports is None:
+        sys.exit(f"{name}: {path.name} has no .subckt {name}")
+    return ports, devices
 
 
 def um(value):

@@ -89,6 +89,10 @@ cap_array1 (569.2 x 104.7 um, 40.46 pF differential at tt, extracted) and
 cap_array2 (664.4 x 100.7 um, 55.93 pF) pass the same checks in
 `signoff run signoff/caps.toml`, which holds each array's capacitance to its
 design value within the kit's 10% at every corner.
+The drawn cmfb (252.5 x 128.5 um) and enable (12.5 x 29.9 um) pass the same
+checks in `signoff run signoff/cmfb.toml` and `signoff/enable.toml`, which hold
+cmfb's sensed common mode to vcm within 5 mV and enable's threshold to 0.3 to
+0.7 of vdd (doc/design.rst).
 
 Every configuration in `signoff/` ends `SIGNOFF PASS`. `signoff/pending`,
 which the test command prints, lists what is not met or not built; it holds
@@ -118,7 +122,7 @@ list, so the channel is not signed off yet.
 | --- | --- |
 | `make main` | the channel at typical: channel_ac, channel_tran and channel_supply side by side, printing their figures |
 | `make test` | the measurement tests, `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
-| `make layout` | draws ota, ota_in, cap_array1 and cap_array2 into `build/layout/`, with the own check of LU.b and the wide-line spacing |
+| `make layout` | draws ota, ota_in, cap_array1, cap_array2, cmfb and enable into `build/layout/`, with the own check of LU.b and the wide-line spacing |
 | `make osdi` | compiles the Verilog-A OTA `model/ota.va` into `build/osdi/ota.osdi` with OpenVAF |
 | `make linearity` | THD and gm of the modelled channel against input amplitude and input common mode, and a 50-period spectrum, at tt, slow and fast; tables into `doc/datasheet.rst` |
 | `make records` | the noise estimate of the channel at tt, the thermal-noise check of rhigh and rppd, and the power-down waveform, into `build/records/` |

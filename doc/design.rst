@@ -545,6 +545,20 @@ outputs, the whole figure. enable_dc sweeps en through the supply: enbuf
 crosses vdd/2 at 0.482 to 0.486 of vdd at 3.0 and 3.6 V at every corner, held
 to 0.3 to 0.7.
 
+The channel configuration names both layouts, so every channel bench
+simulates the extracted cmfb and enable. At tt cmfb_loop gives phase margins
+of 67.5 and 79.7 degrees with them, against 67.9 and 80.0 with their
+schematics and 68.2 and 79.9 with the one-piece resistors before, and
+channel_wake a wake-up of 3.77 ms (3.77 ms, 3.74 ms), final common mode
+1.481 V and differential output 0.402 V in all three. The units spread each
+resistor's body capacitance along its chain where the one-piece model put half
+at each end, which costs loop 1 0.4 degrees. The 1 Tohm that the channel
+benches hang on every node now also loads the inner nodes of the sense chains
+and takes 0.4 and 1.3 dB from the two loops' gain at 0.1 Hz (49.7 and 49.2 dB
+against 50.1 and 50.5 dB); with 1000 Tohm in a copy of the bench both
+netlists give 50.8 and 51.4 dB and the same operating point, and 68.2 against
+67.8 degrees.
+
 Behavioural model
 -----------------
 

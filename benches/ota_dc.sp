@@ -28,11 +28,13 @@ xi inp inn ip in vbp vbn vbn vdd 0 ota_in
 
 * at the slow corner (0 C) the gigaohm nodes inside the stacks leave the
 * operating point without a solution: gmin and source stepping fail and the
-* pseudo-transient lands on a false bias state. 1 Tohm from each node to ground
-* adds 3 pA at most, 3e-5 of the 100 nA a side, and is a constant that the
-* derivative of the output currents does not see. One OTA of each kind a sweep
-* keeps the operating point small enough to solve.
-.option rshunt=1e12
+* pseudo-transient lands on a false bias state. 100 Tohm from each node to
+* ground lets it solve and is a constant that the derivative of the output
+* currents does not see. 1 Tohm was too strong: on the extracted bias at
+* ss_bcs it held the start-up's sense node at 1.35 V, and the first points of
+* a sweep sat on a state with the core at a sixth of its current. One OTA of
+* each kind a sweep keeps the operating point small enough to solve.
+.option rshunt=1e14
 
 * gm is a difference of two 100 nA currents 5 mV apart
 .option reltol=1e-4

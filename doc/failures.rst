@@ -313,3 +313,18 @@ gate line coupled to one output only (signoff extract signoff/ota.toml). Each
 pair of a and b nets now changes tracks at the cell's axis, one on Metal1 and
 the other on Metal3, so each net runs half its length on either track, and
 every mirrored pair of couplings lies within 0.2 fF (tests/test_coupling.py).
+
+A sweep that began on a half-started bias
+-----------------------------------------
+
+With the extracted bias in the channel configuration, ota_dc at ss_bcs
+stopped on its own check that gm stays positive: the first two points of the
+sweep at 1.25 V had the bias core at about a sixth of its current, with the
+start-up's sense node y at 1.35 V and the start-up still injecting, and from
+the third point on the bias ran at its working state (signoff run
+signoff/channel.toml, ota_dc, ss_bcs). The 1 Tohm that the deck hung on every
+node to let the operating point solve was itself holding y down, since in
+that state the current copy that lifts y is about a picopampere. The deck now
+uses 100 Tohm, which still solves at every corner and leaves y at vdd from the
+first point. The linear range moved by under 0.4% (1.2414 V at tt against
+1.238 V).

@@ -324,7 +324,7 @@ start-up's sense node y at 1.35 V and the start-up still injecting, and from
 the third point on the bias ran at its working state (signoff run
 signoff/channel.toml, ota_dc, ss_bcs). The 1 Tohm that the deck hung on every
 node to let the operating point solve was itself holding y down, since in
-that state the current copy that lifts y is about a picopampere. The deck now
+that state the current copy that lifts y is about a picoampere. The deck now
 uses 100 Tohm, which still solves at every corner and leaves y at vdd from the
 first point. The linear range moved by under 0.4% (1.2414 V at tt against
 1.238 V).

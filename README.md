@@ -11,7 +11,7 @@ resistors and stays linear over more than 1 V differential.
 ```
              +-------+  node 1 (v1p/v1n)       +-------+  node 2 (outp/outn)
  inp/inn --->| OTA 1 |--+---------+----------->| OTA 2 |--+---------+---> clamp ---> ADC
-             +-------+  |  C1     |            +-------+  |  C2     |
+             +-------+  |  C1     |            +-------+  |  C2     |     (to vadc, vss)
              (ota_in)   |  40 pF  +-- OTA Q     (ota)     |  57 pF  |
                         |  CMFB 1 |   (ota)               |  CMFB 2 |
                         +---------+<------ OTA 3 <--------+---------+
@@ -104,30 +104,38 @@ no row now.
 | --- | --- | --- |
 | vdd, vss | supply | 3.0 to 3.6 V, 0 V |
 | inp, inn | input | common mode 1.5 V, 1 Vpp differential full scale |
-| vcm | input | 1.5 V common-mode reference |
-| en | input | CMOS levels of vdd, high enables |
+| vcm | input | 1.5 V common-mode reference, from the ADC's reference |
+| vadc | input | the ADC's supply, 3.0 V up to vdd, for the output clamp |
+| en | input | CMOS levels of vdd, high enables; must be low whenever vadc or vcm is absent |
 | outp, outn | output | common mode at vcm, loaded by the ADC's 2 pF a side |
+
+The chip must hold en low whenever vadc or vcm is absent. The clamp ties each
+output to vadc and to vss through the kit's ESD diodes, so it covers the fault
+in which vadc and vcm fail together while the channel runs: the outputs stay
+within 0.7 V of vadc and recover when both return.
 
 ## Use
 
 The required tools are ngspice with the IHP SG13G2 PDK under `$PDK_ROOT`,
-OpenVAF, KLayout, Magic and Netgen, Python 3 with NumPy, pytest and
-matplotlib (for the plots), a Python with the
-klayout module named by `$PYTHON_EXE` for the layout script, GNU make and
-patch, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff
+OpenVAF, KLayout, Magic and Netgen, Python 3 with NumPy, SciPy (for the
+model fit), pytest and matplotlib (for the plots), a Python with the klayout
+module named by `$PYTHON_EXE` for the layout scripts, GNU make and patch, and
+`signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff
 run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending
 list, so the channel is not signed off yet.
 
 | command | what it does |
 | --- | --- |
 | `make main` | the channel at typical: channel_ac, channel_tran and channel_supply side by side, printing their figures |
-| `make test` | the measurement tests, `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
-| `make layout` | draws ota, ota_in, cap_array1, cap_array2, cmfb and enable into `build/layout/`, with the own check of LU.b and the wide-line spacing |
+| `make test` | the layouts and the OTAs' extraction, the measurement and coupling tests, `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
+| `make layout` | draws every leaf block (ota, ota_in, cap_array1, cap_array2, cmfb, enable, bias, clamp) into `build/layout/`, with the own check of LU.b and the wide-line spacing, and writes the clamp's own extraction |
+| `make loops` | writes the channel with both common-mode loops cut, `build/loops/channel_open.spice`, for cmfb_loop |
 | `make osdi` | compiles the Verilog-A OTA `model/ota.va` into `build/osdi/ota.osdi` with OpenVAF |
 | `make linearity` | THD and gm of the modelled channel against input amplitude and input common mode, and a 50-period spectrum, at tt, slow and fast; tables into `doc/datasheet.rst` |
 | `make records` | the noise estimate of the channel at tt, the thermal-noise check of rhigh and rppd, and the power-down waveform, into `build/records/` |
 | `make plots` | the datasheet's curves into `doc/*.png`, from the records of the runs above and of `signoff run signoff/channel.toml` |
 | `make crossings` | the shortest benches at the corner crossings, table into `doc/design.rst` |
+| `make common-mode` | cutoff, THD and wake-up with the input common mode at 1.3 and 1.7 V, at slow and fast, table into `doc/datasheet.rst` |
 | `make mismatch` | 200 mismatch samples of channel_offset at tt, table into `doc/design.rst` |
 | `make stacks` | gm/ID of the tail and load stacks in the channel at tt, slow and fast |
 | `make gmid` | gm/ID tables of the kit's sg13_hv devices into `build/gmid` |
@@ -146,8 +154,9 @@ extracted OTAs.
 pins of ota and ota_in. Its cards are fitted per corner, so a deck must use
 cards fitted at its own corner. Its first lines list what it leaves out
 (noise, mismatch, power-down, the output current beyond 0.8 V of
-differential input, and the dependence on the output common mode); wake-up,
-power-down and overload must be run on the transistors.
+differential input, and any change of the curve's shape with the input
+common mode or the output level, which act only as scales); wake-up,
+power-down, overload and the clamp must be run on the transistors.
 
 1. `make osdi` compiles it into `build/osdi/ota.osdi`.
 2. `signoff sim signoff/channel.toml model --corner CORNER --out DIR` fits

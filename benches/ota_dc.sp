@@ -4,15 +4,19 @@ ota_dc: transconductance of ota and ota_in against differential input, outputs h
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/enable.spice
 
-* supply and bias
+* supply, and an enable edge at 10 us: the bias core with its start-up has a
+* second dc solution, which an operating point can land on, so each sweep
+* starts the bias from power-down as the channel does
 vdd vdd 0 {vdd}
-ven ensrc 0 {vdd}
+ven ensrc 0 pwl(0 0 10u 0 11u {vdd})
 ren ensrc en 10k
 xenable en enb enbuf vdd 0 enable
 xbias enbuf enb vbp vbn vdd 0 bias
 
-* input pair driven about vcm through 10 kohm a side
-vid vid 0 0
+* input pair driven about vcm through 10 kohm a side, held at -0.8 V while
+* the bias starts, then ramped to +0.8 V at 0.1 V/ms, where the capacitive
+* currents of a few pA are a constant that the derivative does not see
+vid vid 0 pwl(0 -0.8 1m -0.8 17m 0.8)
 bip sp 0 v={vcm}+v(vid)/2
 bin sn 0 v={vcm}-v(vid)/2
 rsp sp inp 10k
@@ -26,15 +30,15 @@ vip ip 0 1.5
 vin in 0 1.5
 xi inp inn ip in vbp vbn vbn vdd 0 ota_in
 
-* at the slow corner (0 C) the gigaohm nodes inside the stacks leave the
-* operating point without a solution: gmin and source stepping fail and the
-* pseudo-transient lands on a false bias state. 100 Tohm from each node to
-* ground lets it solve and is a constant that the derivative of the output
-* currents does not see. 1 Tohm was too strong: on the extracted bias at
-* ss_bcs it held the start-up's sense node at 1.35 V, and the first points of
-* a sweep sat on a state with the core at a sixth of its current. One OTA of
-* each kind a sweep keeps the operating point small enough to solve.
-.option rshunt=1e14
+* in power-down the gigaohm nodes inside the stacks float, and 1 Tohm from
+* each node to ground (3 pA at most against 100 nA a side) lets the operating
+* point solve at the slow corner (0 C). One OTA of each kind keeps it small
+* enough to solve.
+.option rshunt=1e12
+
+* stack nodes snap at the enable edge, and with 10 fF or less to ground the
+* step control fails there
+.option cshunt=1e-13
 
 * gm is a difference of two 100 nA currents 5 mV apart
 .option reltol=1e-4
@@ -42,22 +46,34 @@ xi inp inn ip in vbp vbn vbn vdd 0 ota_in
 .control
 set wr_singlescale
 set wr_vecnames
-foreach level 1.25 1.5 1.75
-  alter vhp dc = $level
-  alter vhn dc = $level
-  alter vip dc = $level
-  alter vin dc = $level
-  dc vid -0.8 0.8 5m
-  let g_ota = deriv(i(vhp)-i(vhn))
-  let g_in = deriv(i(vip)-i(vin))
-end
-* dc1, dc2 and dc3 hold the sweeps at 1.25, 1.5 and 1.75 V
-let g_ota_125 = dc1.g_ota
-let g_ota_150 = dc2.g_ota
-let g_ota_175 = dc3.g_ota
-let g_in_125 = dc1.g_in
-let g_in_150 = dc2.g_in
-let g_in_175 = dc3.g_in
-wrdata ota_dc.dat g_ota_125 g_ota_150 g_ota_175 g_in_125 g_in_150 g_in_175
+save vid vhp#branch vhn#branch vip#branch vin#branch
+
+* outputs held at 1.25, 1.5 and 1.75 V in turn
+alter vhp dc = 1.25
+alter vhn dc = 1.25
+alter vip dc = 1.25
+alter vin dc = 1.25
+tran 5u 17m 0 5u
+let i_ota = i(vhp)-i(vhn)
+let i_in = i(vip)-i(vin)
+wrdata ota_dc_125.dat v(vid) i_ota i_in
+
+alter vhp dc = 1.5
+alter vhn dc = 1.5
+alter vip dc = 1.5
+alter vin dc = 1.5
+tran 5u 17m 0 5u
+let i_ota = i(vhp)-i(vhn)
+let i_in = i(vip)-i(vin)
+wrdata ota_dc_150.dat v(vid) i_ota i_in
+
+alter vhp dc = 1.75
+alter vhn dc = 1.75
+alter vip dc = 1.75
+alter vin dc = 1.75
+tran 5u 17m 0 5u
+let i_ota = i(vhp)-i(vhn)
+let i_in = i(vip)-i(vin)
+wrdata ota_dc_175.dat v(vid) i_ota i_in
 .endc
 .end

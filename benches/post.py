@@ -18,21 +18,33 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 
 import measure  # noqa: E402
 
-CURVES = ("g_ota_125", "g_ota_150", "g_ota_175", "g_in_125", "g_in_150", "g_in_175")
+LEVELS = ("125", "150", "175")
+CELLS = (("ota", "i_ota"), ("in", "i_in"))
+# the grid on which gm is taken, as a dc sweep would step
+GM_STEP = 5e-3
 
 
-def ota_dc(folder):
-    _, columns = measure.read_wrdata(folder / "ota_dc.dat")
-    vid = columns["v(vid)"] if "v(vid)" in columns else next(iter(columns.values()))
+def ota_dc(folder, start=1e-3):
+    """Linear range of both OTAs at each held output level, from the output
+    currents of an input ramp that begins at start."""
     spans = {}
     peaks = {}
-    for name in CURVES:
-        curve = measure.column(columns, name)
-        spans[name] = measure.linear_range(vid, curve)
-        peaks[name] = float(max(curve))
+    for level in LEVELS:
+        _, columns = measure.read_wrdata(folder / f"ota_dc_{level}.dat")
+        time = next(iter(columns.values()))
+        ramp = time >= start
+        vid = measure.column(columns, "v(vid)")[ramp]
+        if vid.size < 3 or not np.all(np.diff(vid) > 0):
+            raise ValueError(f"the input of ota_dc_{level}.dat does not rise through the ramp")
+        grid = np.arange(vid[0], vid[-1] + GM_STEP / 2, GM_STEP)
+        for cell, name in CELLS:
+            current = np.interp(grid, vid, measure.column(columns, name)[ramp])
+            gm = np.gradient(current, grid)
+            spans[f"{cell}_{level}"] = measure.linear_range(grid, gm)
+            peaks[f"{cell}_{level}"] = float(np.max(gm))
     narrowest = min(spans, key=spans.get)
-    found = [(f"span_{name[2:]}_v", spans[name]) for name in CURVES]
-    found += [("gm_peak_ns", peaks["g_ota_150"] * 1e9), ("gm_in_peak_ns", peaks["g_in_150"] * 1e9)]
+    found = [(f"span_{name}_v", span) for name, span in spans.items()]
+    found += [("gm_peak_ns", peaks["ota_150"] * 1e9), ("gm_in_peak_ns", peaks["in_150"] * 1e9)]
     found.append(("linear_range_v", spans[narrowest]))
     return found
 

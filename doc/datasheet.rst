@@ -12,9 +12,10 @@ source, so their transconductance stays within 5% of its peak over more than
 defined state in under 6 ms.
 
 Every figure below names the run that made it and says whether it comes from
-the schematic, from the extracted OTA cores (ext: ota and ota_in as extracted
-from their layouts, capacitance only, every other cell from its schematic) or
-from the Verilog-A model fitted to the extracted cores.
+the schematic, from the extracted channel (ext: every leaf block as extracted
+from its layout, capacitance only, under the hand-written top level with its
+estimated wire loads) or from the Verilog-A model fitted to the extracted
+cores.
 
 Block diagram
 -------------
@@ -23,7 +24,7 @@ Block diagram
 
                +-------+  node 1 (v1p/v1n)       +-------+  node 2 (outp/outn)
    inp/inn --->| OTA 1 |--+---------+----------->| OTA 2 |--+---------+---> clamp ---> ADC
-               +-------+  |  C1     |            +-------+  |  C2     |
+               +-------+  |  C1     |            +-------+  |  C2     |     (to vadc, vss)
                (ota_in)   |  40 pF  +-- OTA Q     (ota)     |  56 pF  |
                           |  CMFB 1 |   (ota)               |  CMFB 2 |
                           +---------+<------ OTA 3 <--------+---------+
@@ -51,10 +52,15 @@ Ports
      - differential input, common mode at vcm, 1 Vpp differential full scale
    * - vcm
      - input
-     - 1.5 V common-mode reference, drawing only gate current
+     - 1.5 V common-mode reference from the ADC's reference, drawing only
+       gate current
+   * - vadc
+     - input
+     - the ADC's supply, 3.0 V up to vdd, to which the output clamp conducts
    * - en
      - input
-     - high enables, CMOS levels of vdd
+     - high enables, CMOS levels of vdd; must be low whenever vadc or vcm is
+       absent
    * - outp, outn
      - output
      - differential output at the vcm common mode, for the ADC's 2 pF a side
@@ -558,18 +564,90 @@ a 95% interval of 4.44 to 5.41 mV.
 Layout
 ------
 
+Every leaf block is drawn by its own script in ``layout/`` from the kit's
+PCells (``make layout``) and passes the kit's DRC with zero errors, LVS and a
+capacitance-only extraction in its own configuration (signoff run
+signoff/ota.toml, caps.toml, cmfb.toml, bias.toml, enable.toml and
+clamp.toml). The clamp's extraction is the project's own, the kit's KLayout
+LVS deck for the ESD diodes and Magic for the wiring, since Magic has no ESD
+device. The top level is not drawn yet, so the channel's area is that of its
+blocks before their wiring.
+
+.. list-table:: Drawn blocks (signoff run of each block's configuration)
+   :header-rows: 1
+
+   * - block
+     - in the channel
+     - size (um)
+     - area (um2)
+     - MIM (um2)
+   * - ota
+     - 3
+     - 113.4 x 146.5
+     - 16,610
+     - 0
+   * - ota_in
+     - 1
+     - 116.9 x 138.5
+     - 16,183
+     - 0
+   * - cmfb
+     - 2
+     - 252.5 x 128.5
+     - 32,431
+     - 1,331
+   * - bias
+     - 1
+     - 146.3 x 86.3
+     - 12,632
+     - 0
+   * - enable
+     - 1
+     - 12.5 x 29.9
+     - 375
+     - 0
+   * - clamp
+     - 1
+     - 49.4 x 42.9
+     - 2,117
+     - 0
+   * - cap_array1
+     - 1
+     - 569.2 x 104.7
+     - 59,595
+     - 34,494
+   * - cap_array2
+     - 1
+     - 664.4 x 100.7
+     - 66,905
+     - 38,999
+   * - channel, blocks only
+     -
+     -
+     - 272,499
+     - 76,156
+
+The kit recommends at most 174,800 um2 of MIM on a chip (rule MIM.gR), so a
+chip holds two channels within it. The density rules of the metals, MIM and
+active belong to the chip's fill and are not checked on the blocks.
+
 .. image:: ota_layout.png
    :width: 45%
 
 .. image:: ota_in_layout.png
    :width: 45%
 
-The OTA cores ota (108.7 x 158.9 um) and ota_in (108.7 x 150.9 um), drawn
-by ``layout/ota.py`` from the kit's PCells, with zero DRC errors and an LVS
-match (signoff run signoff/ota.toml). The integrator arrays cap_array1
-(569.2 x 104.7 um) and cap_array2 (664.4 x 100.7 um) are drawn by
-``layout/caps.py`` and pass the same checks in signoff run
-signoff/caps.toml.
+.. image:: cmfb_layout.png
+   :width: 90%
+
+.. image:: bias_layout.png
+   :width: 60%
+
+.. image:: clamp_layout.png
+   :width: 30%
+
+.. image:: enable_layout.png
+   :width: 10%
 
 Overload
 --------

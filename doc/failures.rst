@@ -322,9 +322,15 @@ stopped on its own check that gm stays positive: the first two points of the
 sweep at 1.25 V had the bias core at about a sixth of its current, with the
 start-up's sense node y at 1.35 V and the start-up still injecting, and from
 the third point on the bias ran at its working state (signoff run
-signoff/channel.toml, ota_dc, ss_bcs). The 1 Tohm that the deck hung on every
-node to let the operating point solve was itself holding y down, since in
-that state the current copy that lifts y is about a picoampere. The deck now
-uses 100 Tohm, which still solves at every corner and leaves y at vdd from the
-first point. The linear range moved by under 0.4% (1.2414 V at tt against
-1.238 V).
+signoff/channel.toml, ota_dc, ss_bcs). The core with its start-up has a
+second dc solution of this kind, in which the picoamperes that the core's
+copy gives y are matched by the 1 Tohm that the deck hangs on every node.
+100 Tohm and nodesets at the working state carried the healthy cells, but
+with the planted pair fault the sweep at 1.5 V began on the same state, so
+the fault's run gave no figure rather than a failing one. A state reached by
+an operating point is not a state the channel reaches, so ota_dc now starts
+each sweep from power-down with an enable edge, lets the bias start for 1 ms
+as in the channel, and ramps the input from -0.8 to 0.8 V at 0.1 V/ms;
+post.py takes gm on a 5 mV grid from the output currents of the ramp. The
+linear range is within 0.1% of the dc sweep's where that one held (1.2378
+against 1.238 V at tt, 1.124 V at fast), and a run takes 100 s at slow.

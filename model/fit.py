@@ -85,10 +85,14 @@ x_{cell} inp_{cell} inn_{cell} hp_{cell} hn_{cell} vbp vbn cf_{cell} vdd 0 {cell
 """
 
 # the gigaohm stack nodes need a path to ground to solve at the slow corner,
-# as in ota_dc; 1 Tohm carries 3 pA at most against 100 nA a side
+# as in ota_dc (1 Tohm, 3 pA at most against 100 nA a side); the bias core
+# with its start-up has a second dc solution, so each operating point starts
+# from the working state
 DECK_OPTIONS = """\
 .option rshunt=1e12
 .option reltol=1e-4
+.nodeset v(vbp)={vdd-1.08} v(vbn)=0.95 v(xbias.pg)={vdd-0.69} v(xbias.sr)={vdd-0.08}
+.nodeset v(xbias.y)={vdd} v(xbias.dm)=1.4
 """
 
 

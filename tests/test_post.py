@@ -30,16 +30,22 @@ def run_post(bench, folder):
 
 # ota_dc
 
-CURVES = ("g_ota_125", "g_ota_150", "g_ota_175", "g_in_125", "g_in_150", "g_in_175")
+LEVELS = ("125", "150", "175")
 
 
-def write_ota_dc(folder, widths):
-    vid = np.linspace(-0.8, 0.8, 321)
-    curves = [160e-9 * (1.0 - (vid / width) ** 2) for width in widths]
-    write_wrdata(folder / "ota_dc.dat", ["v(vid)", *CURVES], [vid, *curves])
+def write_ota_dc(folder, widths, rising=True):
+    """Output currents of a ramp from -0.8 to 0.8 V after 1 ms, whose gm is a
+    parabola of the given width for each of ota and ota_in at each level."""
+    time = np.concatenate([np.linspace(0.0, 1e-3, 50, endpoint=False), np.linspace(1e-3, 17e-3, 3201)])
+    vid = np.clip(-0.8 + (time - 1e-3) * 100.0, -0.8, 0.8)
+    if not rising:
+        vid = -vid
+    for level, (width_ota, width_in) in zip(LEVELS, zip(widths[0::2], widths[1::2])):
+        currents = [160e-9 * (vid - vid**3 / (3 * width**2)) for width in (width_ota, width_in)]
+        write_wrdata(folder / f"ota_dc_{level}.dat", ["time", "v(vid)", "i_ota", "i_in"], [time, vid, *currents])
 
 
-@pytest.mark.parametrize("narrow", [1, 5])
+@pytest.mark.parametrize("narrow", [1, 4])
 def test_ota_dc_prints_the_narrowest_span(tmp_path, narrow):
     # a parabola drops 5% at sqrt(0.05) of its width
     widths = [3.0] * 6
@@ -49,6 +55,26 @@ def test_ota_dc_prints_the_narrowest_span(tmp_path, narrow):
     assert code == 0
     assert figures["linear_range_v"] == [pytest.approx(2 * 2.0 * math.sqrt(0.05), abs=0.01)]
     assert figures["gm_peak_ns"] == [pytest.approx(160.0, rel=1e-3)]
+
+
+def test_ota_dc_with_a_falling_input_fails(tmp_path):
+    write_ota_dc(tmp_path, [3.0] * 6, rising=False)
+    code, figures = run_post("ota_dc", tmp_path)
+    assert code != 0 and not figures
+
+
+def test_ota_dc_with_a_garbled_level_fails(tmp_path):
+    write_ota_dc(tmp_path, [3.0] * 6)
+    (tmp_path / "ota_dc_150.dat").write_text((CASES / "garbled.dat").read_text())
+    code, figures = run_post("ota_dc", tmp_path)
+    assert code != 0 and not figures
+
+
+def test_ota_dc_with_a_level_missing_fails(tmp_path):
+    write_ota_dc(tmp_path, [3.0] * 6)
+    (tmp_path / "ota_dc_175.dat").unlink()
+    code, figures = run_post("ota_dc", tmp_path)
+    assert code != 0 and not figures
 
 
 # bias_start

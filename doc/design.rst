@@ -10,9 +10,10 @@ node grounded. Every device is sg13_hv and every passive is the kit's.
 
 The netlists are in ``cells/``. ``ota.spice`` and ``ota_in.spice`` are typed
 out by ``cells/gen_ota.py`` (``make cells``), and every other cell is
-hand-written. ota and ota_in are drawn by ``layout/ota.py`` (``make layout``)
-from the sizes of the same generator, and every channel bench simulates their
-extracted netlists.
+hand-written. Every leaf block is drawn by its own script in ``layout/``
+(``make layout``) from the sizes of its generator or netlist, and every
+channel bench simulates the extracted netlists of all of them under the
+hand-written top level.
 
 Transfer function
 -----------------
@@ -307,6 +308,14 @@ line. vcmfb carries only the trim fifth of each load, so its line capacitance is
 small, and the grounded capacitance of node 1 (8 pF a side) is the dominant
 pole of loop 1.
 
+cmfb_loop measures both loops in the real top level. ``tools/open_loops.py``
+(``make loops``) writes ``cells/channel.spice`` again as channel_open, with
+each vcmfb line cut between its cmfb and the OTAs it trims and both ends made
+ports, and the bench closes each loop through a 0 V probe and a current
+probe and combines the voltage and current injections by Middlebrook's
+method. Every wire load, the clamp and both arrays are in the loop as the
+channel has them.
+
 Bias and enable
 ---------------
 
@@ -329,7 +338,9 @@ Metal2 over a routed length taken from the floorplan of the cell rows: 150 fF on
 vbp, vbn, outp and outn, 100 fF on vcmfb1, v1p and v1n, 50 fF on vcmfb2. The long
 resistor runs (the sense resistors, the degeneration and the bias rppd) are
 serpentines whose distributed capacitance is in the kit's rhigh and rppd models
-through their body terminal, so they take no further load.
+through their body terminal, so they take no further load. These loads stand
+for the wiring between the blocks, which is not drawn yet; the wiring inside
+each block comes from its extraction.
 
 ADC load and overload
 ---------------------
@@ -354,36 +365,101 @@ wake-up, with the common mode at 1.478, 1.477 and 1.479 V (signoff sim,
 extracted OTAs); at ss_bcs signoff run, extracted OTAs, gives 4.15 ms and
 1.481 V.
 
+Output clamp
+------------
+
+Each output has the kit's ESD diode diodevdd_2kv to vadc, the ADC's own
+supply, and diodevss_2kv to vss, the only diodes whose forward conduction the
+kit models. While vadc is up the diodes are reverse biased: with vadc at vdd at
+fast and 70 C each output sees 6.4 fA of leakage and 68.7 fF, of which the
+diodes give 42.7 fF and the clamp's wiring the rest (signoff sim
+signoff/clamp.toml clamp_dc --corner fast, extracted). That leakage moves the
+offset by nanovolts through the 10 kohm sensor resistance and the loop gain.
+The clamp alone drops 0.602, 0.657 and 0.513 V at 100 nA at tt, slow and fast
+(signoff run signoff/clamp.toml, at most 0.7 V).
+
+The chip must hold en low whenever vadc or vcm is absent, since vcm comes from
+the ADC's reference. The clamp covers the fault in which both fail while the
+channel runs. benches/clamp.sp enables the channel, drives the inputs to the
+rails from 3 ms, ramps vadc and vcm together from their levels to 0 V over
+50 us at 8 ms, holds them there for 3 ms and ramps them back, each from its own
+source through 100 ohm; a second run does the same with channel_wake's
+0.4 V differential input. While they are down the OTA 2 side that the
+overload drives high pushes its current through diodevdd_2kv into vadc. The
+rows judge the window from 0.2 ms after vadc reaches 0 V to its return, once
+the charge of the output nodes has left through the clamp; that discharge,
+about 1.35 uA at its peak during the 50 us fall, is printed as
+edge_current_ua and judged by no row, and with it counted the highest output
+would be 0.72 V above vadc at slow.
+
+@@CLAMP_FIGURES@@
+
 Layout of the OTA core
 ----------------------
 
 ``layout/ota.py`` draws ota and ota_in with the kit's PCells into
 ``build/layout/`` (``make layout``), taking every size from
-``cells/gen_ota.py``, so one edit of the generator moves both views. It
-places units in rows and joins them with straight wires; the rows, from the
-bottom:
+``cells/gen_ota.py``, so one edit of the generator moves both views. Every
+row is centred on one vertical axis, and the rows, from the bottom, are:
 
 - the trim load row and the fixed load row, sg13_hv_nmos units of 10 um, the
-  units of sides a and b in the order a b b a repeated so both stacks share
+  units of sides a and b in the order a b b a b a a b repeated, so that a
+  mirror of the row about the axis exchanges a and b and both stacks share
   one centroid, every second unit turned over so the series chain runs
   without crossings, and a dummy at each end with its own poly and its gate
   on vss;
 - the rppd row of the degeneration, its four serpentine units in the order
   b a a b, and the rhigh row in the order a b b a, so that both sides of R
   are interleaved;
-- the pair row: four n-wells in the order a b b a, each holding one half of
-  M1a or M1b, each well of M1a tied to M1b's source and each of M1b to
-  M1a's, as in the schematic;
-- the tail row, sg13_hv_pmos units in one n-well, interleaved as the loads,
-  with dummies on vdd and n-well ties above every second gap.
+- the pair row: six n-wells, a dummy, then a b b a, then a dummy, each of the
+  four inner wells holding one half of M1a or M1b with its well tied to the
+  other device's source, and each dummy wholly on vdd;
+- the tail row, sg13_hv_pmos units in one n-well in the order a b b a repeated
+  (a b b a ... a b for seven units a side), with dummies on vdd and n-well
+  ties at both ends and above every second gap.
 
 A p+ substrate tie strip runs under every row, and two strips up the sides
-close each strip into a guard ring. The nets run on Metal2 lines at the left
-of the rows; the ports are Metal3 lines, each labelled with its net in the top
-cell. Each degeneration resistor is two serpentine units in series (rhigh 15
-bends, rppd 31), whose segment lengths take in the 0.68 um (rhigh) and
-0.73 um (rppd) that the kit's model adds a bend, so the drawn R is the
-schematic's.
+close each strip into a guard ring. Each row has a written-out list of Metal2
+tracks (``TRACKS`` in the script) with no allocator: sa and sb run side by
+side, away from vdd and the tail's inner nodes, and each pair of a and b nets
+changes tracks at the axis, one on Metal1 and the other on Metal3, so that
+each runs half its length on either track. The a side's Metal3 lines lie left
+of the rows and the b side's mirror them on the right; the shared lines are
+on the left, and their tracks run on to the mirror position. The ports are
+labelled on their Metal3 lines in the top cell. Each degeneration resistor is
+two serpentine units in series (rhigh 15 bends, rppd 31), whose segment
+lengths take in the 0.68 um (rhigh) and 0.73 um (rppd) that the kit's model
+adds a bend, so the drawn R is the schematic's.
+
+tests/test_coupling.py reads the extracted netlists that ``signoff extract
+signoff/ota.toml ota ota_in`` writes (``make unit`` makes them first) and
+holds every coupling of an a-side node within 1 fF of its mirror on the b
+side.
+
+.. list-table:: Mirrored couplings of the drawn cores (signoff extract signoff/ota.toml, fF)
+   :header-rows: 1
+
+   * - coupling, a side / b side
+     - ota
+     - ota_in
+   * - sa to vdd / sb to vdd
+     - 0.56 / 0.55
+     - 0.58 / 0.58
+   * - sa to vss / sb to vss
+     - 11.77 / 11.87
+     - 11.87 / 12.00
+   * - sa to outn / sb to outp
+     - 1.35 / 1.35
+     - 1.23 / 1.23
+   * - inp to outn / inn to outp
+     - 0.52 / 0.52
+     - 0.52 / 0.52
+   * - outn to vss / outp to vss
+     - 15.74 / 15.91
+     - 15.85 / 16.01
+
+Before the tracks were mirrored, sa to vdd was 6.24 fF against 0.38 fF for
+sb and inp to outn 0.65 fF against 3.28 fF for inn to outp.
 
 .. list-table:: Drawn cores (``make layout`` and signoff run signoff/ota.toml)
    :header-rows: 1
@@ -393,13 +469,13 @@ schematic's.
      - area
      - extracted wiring capacitance
    * - ota
-     - 108.7 x 158.9 um
-     - 17269 um2
-     - 638 fF
+     - 113.4 x 146.5 um
+     - 16610 um2
+     - 734 fF
    * - ota_in
-     - 108.7 x 150.9 um
-     - 16398 um2
-     - 613 fF
+     - 116.9 x 138.5 um
+     - 16183 um2
+     - 709 fF
 
 .. image:: ota_layout.png
    :width: 45%
@@ -537,27 +613,71 @@ outn together through 10 kohm a side and sweeps their common mode about vcm;
 where the matching diode's voltage equals the load-gate diode's the pair's
 currents are equal, and that common mode less vcm is the offset: under
 0.01 mV at tt, slow and fast, held to 5 mV, a tenth of the 50 mV that the
-channel's final-common-mode rows allow. 30 mismatch samples at tt spread from
--4.3 to +4.2 mV (sigma 2.3 mV). The bench keeps 1000 Tohm from each node to
-ground rather than the 1 Tohm of the channel benches: 1 Tohm on each inner
-node of the two sense chains pulls the sense node 0.3 to 0.9 mV below the
-outputs, the whole figure. enable_dc sweeps en through the supply: enbuf
+channel's final-common-mode rows allow. 30 mismatch samples of the same bench
+at tt, outside sign-off, spread from -4.3 to +4.2 mV (sigma 2.3 mV), more than
+the pair's own 1 mV; the rest has not been traced to its devices. The bench
+keeps 1000 Tohm from each node to ground rather than the 1 Tohm of the
+channel benches, since 1 Tohm on each inner node of the two sense chains pulls
+the sense node 0.3 to 0.9 mV below the outputs, the whole figure. enable_dc sweeps en through the supply: enbuf
 crosses vdd/2 at 0.482 to 0.486 of vdd at 3.0 and 3.6 V at every corner, held
 to 0.3 to 0.7.
 
-The channel configuration names both layouts, so every channel bench
-simulates the extracted cmfb and enable. At tt cmfb_loop gives phase margins
-of 67.5 and 79.7 degrees with them, against 67.9 and 80.0 with their
-schematics and 68.2 and 79.9 with the one-piece resistors before, and
-channel_wake a wake-up of 3.77 ms (3.77 ms, 3.74 ms), final common mode
-1.481 V and differential output 0.402 V in all three. The units spread each
-resistor's body capacitance along its chain where the one-piece model put half
-at each end, which costs loop 1 0.4 degrees. The 1 Tohm that the channel
-benches hang on every node now also loads the inner nodes of the sense chains
-and takes 0.4 and 1.3 dB from the two loops' gain at 0.1 Hz (49.7 and 49.2 dB
-against 50.1 and 50.5 dB); with 1000 Tohm in a copy of the bench both
-netlists give 50.8 and 51.4 dB and the same operating point, and 68.2 against
-67.8 degrees.
+Spreading each sense resistor's body capacitance along its chain of units,
+where the one-piece model put half at each end, costs loop 1 about
+0.4 degrees of margin at tt. The 1 Tohm that the channel benches hang on
+every node also loads the inner nodes of the sense chains and takes 0.4 and
+1.3 dB from the two loops' gain at 0.1 Hz; with 1000 Tohm both netlists give
+the same gain and operating point (cmfb_loop, tt, a copy of the bench).
+
+Layout of bias and clamp
+------------------------
+
+``layout/bias.py`` draws the bias from ``cells/bias.spice``. The one-to-eight
+pair of the beta multiplier is one row with xm1 in its own well in the
+middle and a dummy at each end; the three NMOS mirror stacks (the vbn diode,
+the copy into pg and the copy into the vbp replica) are one row of separate
+units with dummies, each dummy with its own gate contact on vss; the vbp
+replica stack, the gating switches and the start-up PMOS share one well, and
+the start-up group sits apart from the matched rows. The core resistor is two
+rppd serpentines of 31 bends and 32.64 um segments, which the kit's model
+counts as 1067.02 um each, beside the top row.
+
+``layout/clamp.py`` places the kit's ESD cells, diodevdd_2kv and
+diodevss_2kv, for outp on the left and their mirror for outn on the right.
+Magic extracts no ESD device, so ``layout/extract_clamp.py`` (run by ``make
+layout``) writes the clamp's extraction itself from the drawn GDS: the
+devices from the kit's KLayout LVS deck and the wiring capacitance from
+Magic, 104 fF in all. It stops on a line it cannot read, a device count other
+than four or a device on an unlabelled net, and the channel configuration
+names it as the clamp's extracted netlist.
+
+.. list-table:: Drawn bias and clamp (signoff run signoff/bias.toml and signoff/clamp.toml)
+   :header-rows: 1
+
+   * - cell
+     - size
+     - area
+     - extracted wiring capacitance
+   * - bias
+     - 146.3 x 86.3 um
+     - 12632 um2
+     - 599 fF
+   * - clamp
+     - 49.4 x 42.9 um
+     - 2117 um2
+     - 104 fF
+
+.. image:: bias_layout.png
+   :width: 60%
+
+.. image:: clamp_layout.png
+   :width: 30%
+
+bias_dc holds the bias alone with its enable from power-down to its working
+state and prints the final current of its tail copy, 99.79, 82.62 and
+127.40 nA at tt, slow and fast (bias_final_current, 50 to 150 nA), the same
+on the schematic and the extraction. clamp_dc forces 100 nA into an output
+with vadc at vdd and prints the forward drop.
 
 Behavioural model
 -----------------
@@ -573,30 +693,41 @@ state. The differential output current is
 
 half of it into each output, where the knee sharpness m sets how abruptly
 the tail current runs out and the factor in the shift of the input common
-mode from 1.5 V scales the whole curve. Each output has an output
-conductance, the common-mode output current is linear in vcmfb about the
-level where it is zero, and the inputs and outputs have their capacitance to
-vss. The model holds v_d at the 0.8 V edge of the fitted range.
+mode from 1.5 V scales the whole curve. Each side's half is scaled again by
+1 + c_o1 dv + c_o2 dv^2, where dv is that output less 1.5 V. Each output has an
+output conductance, the common-mode output current is linear in vcmfb about
+the level where it is zero, and the inputs and outputs have their
+capacitance to vss. The model holds v_d at the 0.8 V edge of the fitted
+range.
 
 ``model/fit.py`` fits it at each corner to block runs of the extracted ota
 and ota_in, made in the same run with the corner's bias and enable cells:
 vcmfb is swept with the inputs and outputs at vcm to find the level where the
 common-mode current is zero and its slope there; at that level the
 differential input is swept over 0.8 V either way at input common modes of
-1.3, 1.5 and 1.7 V with the outputs held at vcm, the differential output is
-swept 0.2 V either way for the output conductance, and an AC run at 1 kHz
-gives the input and output capacitance. The curve at 1.5 V is fitted by
-Levenberg-Marquardt from nine starts, with one heavily weighted row that
-holds a1 to the measured slope at zero, since the cutoff rests on it, and
-rows that keep the polynomial rising over the range. The curves at 1.3 and
-1.7 V give c1 and c2 as the factors that best scale the fitted curve onto
-them. A fit that does not converge in 200 steps from any start, that leaves
-a current residual above 0.5% of the peak current on any of the three
-curves, misses the slope at zero by more than 1% or falls anywhere in the
-range stops the bench. The healthy cells fit within 0.005% of their peak
-current at every corner, and ota_in with its rhigh sections left out (the
-planted fault) within 0.3%. A tanh of an odd polynomial, the first form
-tried, could not follow that faulty cell (doc/failures.rst).
+1.3, 1.5 and 1.7 V with the outputs held at vcm, and with the outputs held at
+1.25, 1.5 and 1.75 V, the levels of ota_dc; the differential output is swept
+0.8 V either way, 0.4 V a side, which is OTA 2's whole swing, for the output
+conductance; and an AC run at 1 kHz gives the input and output capacitance
+and the small-signal gm, the differential output current over the input. The
+curve at 1.5 V is fitted by SciPy's least_squares from nine starts, with rows
+that keep the polynomial rising over the range. The other curves give c1, c2,
+c_o1 and c_o2 as the factors that best scale the fitted curve onto them.
+
+The fit stops the bench where no start converges, where a current residual
+passes 0.5% of the peak current on any of the six curves, where the output
+current leaves a straight line by more than 0.5% of the peak current over the
+output sweep, where a1 misses the small-signal gm by more than 1%, or where
+the fitted current falls anywhere in the range. The small-signal gm comes from
+a run of its own, so the last check can fail; a fit of the sweep held to the
+sweep's own slope could not. The healthy cells fit within 0.005% of their
+peak current at every corner, and ota_in with its rhigh sections left out
+(the planted fault) within 0.3%. A tanh of an odd polynomial, the first form
+tried, could not follow that faulty cell (doc/failures.rst). What the output
+level and the input common mode do to the shape of the curve, rather than
+its scale, is bounded by the residual and left out of the model, and the
+transistors' THD is judged at every corner beside the model's (thd and
+thd_corners).
 
 ``model/channel.py`` builds the modelled channel from ``cells/channel.spice``
 with its four OTAs on the model, keeping the cmfb cells with their rhigh

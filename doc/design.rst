@@ -387,12 +387,49 @@ source through 100 ohm; a second run does the same with channel_wake's
 0.4 V differential input. While they are down the OTA 2 side that the
 overload drives high pushes its current through diodevdd_2kv into vadc. The
 rows judge the window from 0.2 ms after vadc reaches 0 V to its return, once
-the charge of the output nodes has left through the clamp; that discharge,
-about 1.35 uA at its peak during the 50 us fall, is printed as
-edge_current_ua and judged by no row, and with it counted the highest output
-would be 0.72 V above vadc at slow.
+the charge of the output nodes has left through the clamp. That discharge is
+printed as edge_current_ua and judged by no row: 1.41, 1.45, 1.38 and
+1.02 uA at its peak at tt, slow, fast and ss_bcs. Over the whole time that
+vadc is at 0 V, from the end of its fall, the highest output would be 0.675,
+0.724, 0.596 and 0.715 V above vadc, so with the window opened at 0 V the
+0.7 V limit would be missed at slow and ss_bcs, and the 0.3 uA limit at every
+corner (records of the same run). The discharge is the output nodes'
+capacitance times the slope of vadc, so a slower fall would shrink it in
+proportion; no slower fall was run.
 
-@@CLAMP_FIGURES@@
+.. list-table:: Clamp bench (signoff run signoff/channel.toml, every block extracted)
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+     - ss_bcs
+   * - highest output above vadc while down (V)
+     - at most 0.7
+     - 0.583
+     - 0.639
+     - 0.497
+     - 0.630
+   * - current into vadc while down (uA)
+     - at most 0.3
+     - 0.053
+     - 0.052
+     - 0.061
+     - 0.036
+   * - recovery after vadc and vcm return (ms)
+     - at most 10
+     - 2.77
+     - 3.91
+     - 1.96
+     - 1.93
+   * - final output common mode (V)
+     - 1.45 to 1.55
+     - 1.481
+     - 1.479
+     - 1.484
+     - 1.482
 
 Layout of the OTA core
 ----------------------
@@ -738,7 +775,7 @@ and a 50 Hz transient of 1 Vpp for the THD over its last ten periods. The
 model bench of ``signoff/channel.toml`` runs the fit, the modelled channel
 and the transistor channel's AC at each corner.
 
-.. list-table:: Model bench (signoff run signoff/channel.toml, extracted OTAs)
+.. list-table:: Model bench (signoff run signoff/channel.toml, every block extracted)
    :header-rows: 1
 
    * - figure
@@ -746,64 +783,70 @@ and the transistor channel's AC at each corner.
      - slow
      - fast
      - ss_bcs
-   * - ota gm at zero (nS)
-     - 161.8
-     - 128.2
-     - 215.2
-     - 194.6
-   * - ota_in gm at zero (nS)
-     - 199.3
-     - 158.1
-     - 264.4
-     - 239.2
+   * - ota gm at zero, a1 / small-signal gm (nS)
+     - 161.83 / 161.83
+     - 128.24 / 128.24
+     - 215.24 / 215.24
+     - 194.57 / 194.57
+   * - ota_in gm at zero, a1 / small-signal gm (nS)
+     - 199.27 / 199.27
+     - 158.13 / 158.13
+     - 264.44 / 264.43
+     - 239.18 / 239.18
    * - knee sharpness m, ota / ota_in
-     - 9.03 / 8.89
-     - 8.65 / 8.63
-     - 8.19 / 9.04
-     - 9.08 / 9.66
+     - 4.12 / 4.13
+     - 4.11 / 4.12
+     - 8.00 / 4.16
+     - 4.11 / 9.97
    * - largest current residual, ota / ota_in (%)
-     - 0.0011 / 0.0012
-     - 0.0007 / 0.0018
-     - 0.0013 / 0.0018
-     - 0.0019 / 0.0034
+     - 0.0012 / 0.0016
+     - 0.0008 / 0.0011
+     - 0.0015 / 0.0019
+     - 0.0023 / 0.0035
    * - output conductance, ota / ota_in (nS)
-     - 0.159 / 0.181
-     - 0.132 / 0.149
-     - 0.209 / 0.242
-     - 0.170 / 0.193
+     - 0.164 / 0.188
+     - 0.135 / 0.153
+     - 0.223 / 0.257
+     - 0.175 / 0.199
+   * - output current off a straight line over 0.4 V a side, ota / ota_in (%)
+     - 0.0027 / 0.0026
+     - 0.0021 / 0.0020
+     - 0.0074 / 0.0066
+     - 0.0019 / 0.0019
    * - input / output capacitance, ota (fF)
-     - 107 / 47
-     - 104 / 48
-     - 110 / 47
-     - 104 / 47
+     - 117 / 61
+     - 115 / 61
+     - 120 / 61
+     - 115 / 61
    * - modelled channel DC gain (dB)
-     - 0.046
-     - 0.152
-     - -0.175
-     - -0.042
+     - 0.050
+     - 0.155
+     - -0.167
+     - -0.041
    * - modelled cutoff (Hz)
-     - 291.93
-     - 210.81
-     - 429.63
-     - 389.13
+     - 290.94
+     - 210.17
+     - 427.87
+     - 387.70
    * - transistor cutoff (Hz)
-     - 291.45
-     - 210.49
-     - 428.86
-     - 388.43
+     - 290.46
+     - 209.85
+     - 427.10
+     - 386.99
    * - cutoff_error_pct (%), at most 5
-     - 0.163
-     - 0.151
-     - 0.182
+     - 0.165
+     - 0.153
      - 0.181
+     - 0.184
    * - thd_dbc of the model (dBc), at most -36
-     - -55.83
-     - -55.68
-     - -55.91
-     - -55.47
+     - -55.80
+     - -55.66
+     - -55.82
+     - -55.45
 
-The transistor channel gives -55.8 dBc at tt (channel_thd), against the
-model's -55.83 dBc.
+The transistor channel gives -55.77, -55.68, -55.83 and -55.41 dBc at tt,
+slow, fast and ss_bcs (channel_thd, rows thd and thd_corners of the same
+run), within 0.05 dB of the model.
 
 Corners and crossings
 ---------------------

@@ -81,7 +81,8 @@ Operating conditions
    * - temperature
      - 0 to 70 C
    * - input common mode
-     - 1.5 V, the figures hold within 0.2 V of it (Linearity)
+     - 1.5 V; cutoff, THD and wake-up were run at 1.3 and 1.7 V
+       (Input common mode)
    * - sensor source resistance
      - 10 kohm a side, as in every bench
    * - load
@@ -94,7 +95,7 @@ Sign-off also judges ss_bcs (ss transistors, bcs passives, 3.0 V, 0 C).
 Characteristics
 ---------------
 
-.. list-table:: Every row at tt, slow and fast (signoff run signoff/channel.toml; ext = extracted OTAs)
+.. list-table:: Every row at tt, slow and fast (signoff run signoff/channel.toml; ext = every block extracted)
    :header-rows: 1
 
    * - figure
@@ -107,69 +108,69 @@ Characteristics
    * - OTA linear range (V)
      - at least 0.8 (1.0 stretch)
      - 1.238
-     - 1.336
+     - 1.335
      - 1.124
      - ext
      - ota_dc
    * - cutoff (Hz)
      - 200 to 450
-     - 291.5
-     - 210.5
-     - 428.9
+     - 290.5
+     - 209.9
+     - 427.1
      - ext
      - channel_ac
    * - peaking (dB)
      - at most 1
-     - 0.000
+     - 0.0000
      - 0.0004
-     - 0.000
+     - 0.0000
      - ext
      - channel_ac
    * - passband gain at 50 Hz (dB)
      - -1 to 1 at tt
-     - 0.017
+     - 0.022
      -
      -
      - ext
      - channel_tran
    * - alias rejection at 4 kHz (dB)
      - at least 30
-     - 45.6
-     - 51.3
-     - 38.7
+     - 45.7
+     - 51.4
+     - 38.8
      - ext
      - channel_tran
    * - THD, 1 Vpp at 50 Hz (dBc)
-     - at most -36 at tt
-     - -55.8
-     -
-     -
+     - at most -36
+     - -55.77
+     - -55.68
+     - -55.83
      - ext
      - channel_thd
    * - THD, 1 Vpp at 50 Hz, model (dBc)
      - at most -36
-     - -55.83
-     - -55.68
-     - -55.91
+     - -55.80
+     - -55.66
+     - -55.82
      - model
      - model
    * - model cutoff against the transistors' (%)
      - at most 5
-     - 0.163
-     - 0.151
-     - 0.182
+     - 0.165
+     - 0.153
+     - 0.181
      - model and ext
      - model
    * - offset sigma, 30 samples (mV)
      - at most 10
-     - 4.88 (sch 4.47)
+     - 5.18 (sch @@SCH_OFFSET@@)
      -
      -
      - ext
      - channel_offset
    * - supply current (uA)
      - at most 2 at tt
-     - 1.169
+     - 1.170
      -
      -
      - ext
@@ -178,49 +179,49 @@ Characteristics
      - at most 20 at fast
      -
      -
-     - 0.117
+     - 0.128
      - ext
      - channel_pd
    * - wake-up (ms)
      - at most 10
-     - 3.74
-     - 5.15
-     - 2.54
+     - 3.78
+     - 5.20
+     - 2.57
      - ext
      - channel_wake
    * - output common mode after wake-up (V)
      - 1.45 to 1.55
+     - 1.481
      - 1.479
-     - 1.477
-     - 1.479
+     - 1.484
      - ext
      - channel_wake
    * - differential output after wake-up, 0.4 V in (V)
      - 0.36 to 0.44
-     - 0.401
+     - 0.402
      - 0.407
      - 0.391
      - ext
      - channel_wake
    * - common-mode loop 1 phase margin (deg)
      - at least 45
-     - 68.2
-     - 71.3
-     - 63.5
+     - 67.3
+     - 70.4
+     - 62.6
      - ext
      - cmfb_loop
    * - common-mode loop 2 phase margin (deg)
      - at least 45
-     - 79.9
-     - 80.9
-     - 78.5
+     - 80.2
+     - 81.1
+     - 78.9
      - ext
      - cmfb_loop
    * - bias start-up (us)
      - at most 1000
-     - 150.0
-     - 161.0
-     - 144.2
+     - 141.2
+     - 153.9
+     - 136.0
      - ext
      - bias_start
    * - bias current after start-up (nA)
@@ -232,9 +233,9 @@ Characteristics
      - bias_start
    * - bias start-up at 0 / 70 C (us)
      - at most 1000
-     - 146.4 / 155.7
-     - 161.0 / 171.7
-     - 135.0 / 144.2
+     - 136.1 / 148.0
+     - 153.9 / 166.5
+     - 124.8 / 136.0
      - ext
      - bias_start
    * - bias current at 0 / 70 C (nA)
@@ -246,41 +247,78 @@ Characteristics
      - bias_start
    * - gain into the switched ADC load (dB)
      - -1 to 1
-     - -0.412
-     - -0.476
-     - -0.490
+     - -0.407
+     - -0.474
+     - -0.482
      - ext
      - adc_load
    * - output common mode, switched load (V)
      - 1.45 to 1.55
-     - 1.482
-     - 1.482
-     - 1.481
+     - 1.484
+     - 1.484
+     - 1.486
      - ext
      - adc_load
    * - overload recovery (ms)
      - at most 10
-     - 5.72
-     - 8.05
-     - 3.72
+     - 5.75
+     - 8.09
+     - 3.74
      - ext
      - overload
    * - output common mode after overload (V)
      - 1.45 to 1.55
+     - 1.481
      - 1.479
-     - 1.477
-     - 1.479
+     - 1.484
      - ext
      - overload
+   * - output above vadc, vadc and vcm lost (V)
+     - at most 0.7
+     - 0.583
+     - 0.639
+     - 0.497
+     - ext
+     - clamp
+   * - current into vadc, vadc and vcm lost (uA)
+     - at most 0.3
+     - 0.053
+     - 0.052
+     - 0.061
+     - ext
+     - clamp
+   * - recovery after vadc and vcm return (ms)
+     - at most 10
+     - 2.77
+     - 3.91
+     - 1.96
+     - ext
+     - clamp
+   * - output common mode after their return (V)
+     - 1.45 to 1.55
+     - 1.481
+     - 1.479
+     - 1.484
+     - ext
+     - clamp
 
-Rows with one corner are specified at that corner only. Every row also holds
-at ss_bcs, the fourth sign-off corner: 1.112 V of linear range, 388.4 Hz,
-alias rejection 40.5 dB, model THD -55.47 dBc with 0.181% of cutoff error,
-wake-up 2.82 ms, phase margins 64.9 and 78.8 degrees, bias start-up
-161.7 us to 102.0 nA, ADC-load gain -0.387 dB and overload recovery 4.15 ms.
-The offset figure is judged on the extracted OTAs; the schematic figure
-beside it is from signoff sim with ``--schematic``. Over 200 samples the
-sigma is 4.87 mV (``make mismatch``).
+Rows with one corner are specified at that corner only; the THD at slow and
+fast is a row of the project's (thd_corners) beside the specification's at tt.
+Every row also holds at ss_bcs, the fourth sign-off corner: 1.112 V of linear
+range, 387.0 Hz, alias rejection 40.6 dB, THD -55.41 dBc on the transistors
+and -55.45 dBc from the model with 0.184% of cutoff error, wake-up 2.85 ms,
+phase margins 63.9 and 79.1 degrees, bias start-up 156.1 us to 102.0 nA,
+ADC-load gain -0.386 dB, overload recovery 4.17 ms, and the outputs 0.630 V
+above vadc with 0.036 uA into it and a recovery of 1.93 ms when vadc and vcm
+are lost. The offset figure is judged on the extracted channel; the
+schematic figure beside it is from signoff sim with ``--schematic``. Over
+200 samples the sigma is @@MISMATCH@@ (``make mismatch``).
+
+The clamp rows judge the time from 0.2 ms after vadc reaches 0 V to its
+return. The charge of the output nodes leaves through the clamp while vadc
+falls, 1.0 to 1.45 uA at its peak for the 50 us fall of the bench, and over
+the whole time at 0 V the outputs would reach 0.724 V above vadc at slow
+(doc/design.rst).
 
 Frequency response
 ------------------
@@ -289,10 +327,10 @@ Frequency response
    :width: 80%
 
 The differential response at tt, slow and fast, drawn by ``doc/plot.py``
-from the channel_ac records of signoff run signoff/channel.toml (extracted
-OTAs). The cutoff moves with the rhigh sheet resistance and the cmim
-capacitance, 210 Hz at slow and 429 Hz at fast, with no peaking at any
-corner. The modelled channel's response lies within 0.2% of it in cutoff.
+from the channel_ac records of signoff run signoff/channel.toml (extracted).
+The cutoff moves with the rhigh sheet resistance and the cmim capacitance,
+210 Hz at slow and 427 Hz at fast, with no peaking at any corner. The
+modelled channel's response lies within 0.2% of it in cutoff.
 
 OTA transconductance
 --------------------
@@ -490,10 +528,23 @@ corners differ by less than 0.5 dB. At 1 Vpp the model gives -55.83 dBc at
 tt where the transistor channel gives -55.8 dBc (channel_thd). The model
 makes no even harmonic, since it carries no mismatch, so the even orders in
 the spectrum are the numerical floor of the run. Over 0.2 V of input common
-mode either way the THD and the gain stay put: the block runs of the fit
-scale ota_in's current by less than 0.01% over that span. Effects of the
-input common mode that the block runs with held outputs do not show are not
-in these figures.
+mode either way the model's THD and gain stay put, since the block runs of
+the fit scale ota_in's current by less than 0.01% over that span; the
+transistor figures at a shifted common mode are under Input common mode.
+
+Input common mode
+-----------------
+
+The sensor's common mode, vicm, is a parameter of channel_ac, channel_thd and
+channel_wake apart from vcm. ``make common-mode`` runs the three on the
+extracted channel at 1.3 and 1.7 V at slow and fast (``tools/common_mode.py``
+writes the table, with every row's verdict that is not met).
+
+.. common mode table start
+
+.. common mode table end
+
+@@CM_SUMMARY@@
 
 Noise
 -----
@@ -657,9 +708,9 @@ Overload
 
 inp driven to vdd and inn to ground through the sensor resistance for 20 ms
 after wake-up, then released to a 0.1 V differential input (overload of
-signoff run signoff/channel.toml, tt, extracted). The output clamp holds
-both outputs within the rails, and the channel recovers within 5.72 ms
-at tt and 8.05 ms at slow, the slowest corner.
+signoff run signoff/channel.toml, tt, extracted). The OTAs hold both
+outputs inside the rails, so the clamp does not conduct, and the channel
+recovers within 5.75 ms at tt and 8.09 ms at slow, the slowest corner.
 
 ADC switched load
 -----------------
@@ -671,7 +722,7 @@ The channel into the ADC's 2 pF a side, switched by sg13_hv transmission
 gates at 4 kS/s, tracking for half of each period and reset to vcm for the
 other half, with a 0.4 Vpp 50 Hz input (adc_load of signoff run
 signoff/channel.toml, tt, extracted). The held samples carry the tone with a
-gain of -0.41 dB at tt, and of -0.49 dB at fast.
+gain of -0.41 dB at tt, and of -0.48 dB at fast.
 
 Corner crossings
 ----------------
@@ -687,7 +738,8 @@ Behavioural model
 
 ``model/ota.va`` models one OTA cell for OpenVAF, fitted per corner by
 ``model/fit.py`` to block runs of the extracted cores. It leaves out noise,
-mismatch, power-down, the current beyond 0.8 V of differential input and
-the dependence on the output common mode, so wake-up, power-down and
-overload must be run on the transistors. The README shows how to use it in
+mismatch, power-down, the current beyond 0.8 V of differential input, and any
+change of the curve's shape with the input common mode or the output level,
+which act only as scales, so wake-up, power-down, overload and the clamp
+must be run on the transistors. The README shows how to use it in
 a deck of one's own.

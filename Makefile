@@ -56,11 +56,14 @@ unit: layout
 	signoff extract signoff/ota.toml ota ota_in
 	$(PYTHON) -m pytest -q tests
 
+# every configuration side by side, output grouped by configuration; the
+# channel's run is the longest, and the others share the cores beside it
 signoff: check-cells layout osdi loops
-	@for config in $(CONFIGS); do \
-		echo "=== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@$(MAKE) --no-print-directory -j$(words $(CONFIGS)) -O $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%:
+	@echo "=== signoff run signoff/$*.toml"
+	@signoff run signoff/$*.toml
 
 test: unit signoff
 	@echo "=== signoff/pending"

@@ -1,22 +1,13 @@
 """Draws the integrator arrays cap_array1 and cap_array2 from the kit's cmim PCell, with the units of their schematics."""
 
-import os
 import re
 import sys
 from pathlib import Path
 
+from draw import Canvas, db, snap
+import views
+
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
-sys.path += [str(ROOT / "layout"), str(KIT / "python"), str(KIT / "python" / "pycell4klayout-api" / "source" / "python")]
-
-import klayout.db as db  # noqa: E402
-import kit_pcells  # noqa: E402,F401
-import views  # noqa: E402
-
-LAYERS = {
-    "metal5": (67, 0), "metal5_label": (67, 25), "topvia1": (125, 0),
-    "topmetal1": (126, 0), "topmetal1_label": (126, 25),
-}
 
 CELLS = ["cap_array1", "cap_array2"]
 PORTS = ("plus", "minus", "vss")
@@ -32,10 +23,6 @@ CUT_PITCH = 0.84
 CUT_MARGIN = 0.6
 
 UNIT = re.compile(r"x\S+\s+(\S+)\s+(\S+)\s+cap_cmim\s+w=(\d+(?:\.\d+)?)u\s+l=(\d+(?:\.\d+)?)u")
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
 
 
 def units(name):
@@ -70,19 +57,7 @@ def arrange(name, found):
     return grounded_plus + floating + grounded_minus
 
 
-class Drawing:
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(name)
-
-    def box(self, layer, x1, y1, x2, y2):
-        box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(box)
-
-    def label(self, layer, text, x, y):
-        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(db.DText(text, snap(x), snap(y)))
-
+class Drawing(Canvas):
     def unit(self, w, l, left):
         """Places a cmim with its Metal5 plate's left edge at left, centred on y = 0; returns its plate."""
         cell = self.layout.create_cell("cmim", "SG13_dev", {"w": w, "l": l})

@@ -17,6 +17,8 @@ LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "metal1_label": (8, 25),
     "via1": (19, 0), "metal2": (10, 0), "metal2_label": (10, 25), "via2": (29, 0), "metal3": (30, 0),
     "metal3_label": (30, 25), "nwell": (31, 0), "thick_oxide": (44, 0),
+    "metal5": (67, 0), "metal5_label": (67, 25), "topvia1": (125, 0),
+    "topmetal1": (126, 0), "topmetal1_label": (126, 25),
 }
 
 WIRE = 0.3

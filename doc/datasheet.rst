@@ -81,8 +81,8 @@ Operating conditions
    * - temperature
      - 0 to 70 C
    * - input common mode
-     - 1.5 V; cutoff, THD and wake-up were run at 1.3 and 1.7 V
-       (Input common mode)
+     - 1.5 V; cutoff, THD and wake-up hold at 1.3 and 1.7 V (Input
+       common mode)
    * - sensor source resistance
      - 10 kohm a side, as in every bench
    * - load
@@ -542,9 +542,36 @@ writes the table, with every row's verdict that is not met).
 
 .. common mode table start
 
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - slow, 1.3 V
+     - slow, 1.7 V
+     - fast, 1.3 V
+     - fast, 1.7 V
+   * - channel_ac
+     - cutoff_hz 209.8, peaking_db 0.0004032
+     - cutoff_hz 209.9, peaking_db 0.0004182
+     - cutoff_hz 427, peaking_db 0
+     - cutoff_hz 427.1, peaking_db 0
+   * - channel_thd
+     - thd_dbc -55.67
+     - thd_dbc -55.68
+     - thd_dbc -55.77
+     - thd_dbc -55.83
+   * - channel_wake
+     - wake_ms 5.202, final_cm_v 1.479, final_vdiff_v 0.4067
+     - wake_ms 5.203, final_cm_v 1.479, final_vdiff_v 0.4068
+     - wake_ms 2.586, final_cm_v 1.484, final_vdiff_v 0.3914
+     - wake_ms 2.567, final_cm_v 1.484, final_vdiff_v 0.3915
+
 .. common mode table end
 
-@@CM_SUMMARY@@
+With the input common mode at 1.3 or 1.7 V the cutoff moves by under 0.1 Hz,
+the THD by under 0.1 dB and the wake-up by under 0.03 ms from their values
+at 1.5 V, and every row holds. Other figures were not run at a shifted
+common mode.
 
 Noise
 -----

@@ -163,7 +163,7 @@ Characteristics
      - model
    * - offset sigma, 30 samples (mV)
      - at most 10
-     - 5.18 (sch @@SCH_OFFSET@@)
+     - 5.18 (sch 4.47)
      -
      -
      - ext

@@ -25,78 +25,97 @@ resistors and stays linear over more than 1 V differential.
 The corners are tt (typical, 3.3 V, 27 C), slow (ss, wcs passives, 3.0 V,
 0 C) and fast (ff, bcs passives, 3.6 V, 70 C). Sign-off also judges every
 row at ss_bcs (ss transistors, bcs passives, 3.0 V, 0 C), a crossing where
-bias_start once stalled; its figures follow the table. The extracted columns (ext)
-are from `signoff run signoff/channel.toml`, which simulates ota and ota_in as
-extracted from their layouts (capacitance only) and every other cell from its
-schematic; signoff's own table marks these figures "on the schematic". The
-schematic columns (sch) are from `signoff sim signoff/channel.toml BENCH
---corner CORNER --schematic` with the same benches. Every schematic is
-simulated with the kit's junction areas and the estimated wire loads of
+bias_start once stalled; its figures follow the table. Every leaf block is
+drawn. The extracted columns (ext) are from `signoff run signoff/channel.toml`,
+which simulates every leaf block as extracted from its layout (capacitance
+only) under the hand-written top level with its estimated wire loads;
+signoff's own table marks these figures "on the schematic", since the top
+level is a schematic. The schematic columns (sch) are from `signoff sim
+signoff/channel.toml BENCH --schematic` with the same benches. Every schematic
+is simulated with the kit's junction areas and the estimated wire loads of
 `cells/channel.spice`.
 
 | row | limit | tt sch | tt ext | slow sch | slow ext | fast sch | fast ext | bench |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ota_linear_range (V) | at least 0.8 | 1.238 | 1.238 | 1.336 | 1.336 | 1.124 | 1.124 | ota_dc |
-| ota_linear_range_stretch (V) | at least 1.0, stretch | 1.238 | 1.238 | 1.336 | 1.336 | 1.124 | 1.124 | ota_dc |
-| ota_linear_range_temp_ends (V), 0 / 70 C | at least 1.0 | | 1.212 / 1.259 (c) | | 1.336 / 1.366 (c) | | 1.059 / 1.124 (c) | ota_dc |
-| cutoff (Hz) | 200 to 450 | 291.7 | 291.5 | 210.7 | 210.5 | 429.3 | 428.9 | channel_ac |
-| peaking (dB) | at most 1 | 0.000 | 0.000 | 0.0004 | 0.0004 | 0.000 | 0.000 | channel_ac |
-| offset_sigma (mV), 30 samples at tt | at most 10 | 4.47 | 4.88 | | | | | channel_offset |
-| offset mean (mV), 30 samples at tt | | -0.03 | 0.29 | | | | | channel_offset |
-| thd (dBc) | at most -36 at tt | -55.8 | -55.8 | | | | | channel_thd |
-| supply_current (uA) | at most 2 at tt | 1.169 | 1.169 | | | | | channel_supply |
-| powerdown_current (nA) | at most 20 at fast | | | | | 0.225 | 0.117 | channel_pd |
-| wakeup (ms) | at most 10 | 3.73 | 3.74 | 5.14 | 5.15 | 2.54 | 2.54 | channel_wake |
-| wake_final_cm (V) | 1.45 to 1.55 | 1.479 | 1.479 | 1.477 | 1.477 | 1.479 | 1.479 | channel_wake |
-| wake_final_vdiff (V) | 0.36 to 0.44 | 0.401 | 0.401 | 0.407 | 0.407 | 0.391 | 0.391 | channel_wake |
-| passband_gain (dB) | -1 to 1 at tt | 0.017 | 0.017 | 0.122 (a) | | -0.210 (a) | | channel_tran |
-| alias_rejection (dB) | at least 30 | 45.6 | 45.6 | 51.3 | 51.3 | 38.6 | 38.7 | channel_tran |
-| cmfb1_phase_margin (deg) | at least 45 | 68.7 | 68.2 | 71.7 | 71.3 | 64.1 | 63.5 | cmfb_loop |
-| cmfb2_phase_margin (deg) | at least 45 | 80.0 | 79.9 | 81.0 | 80.9 | 78.7 | 78.5 | cmfb_loop |
-| bias_startup (us) | at most 1000 | 148.6 | 150.0 | 159.0 | 161.0 | 142.6 | 144.2 | bias_start |
+| ota_linear_range (V) | at least 0.8 | 1.238 | 1.238 | 1.336 | 1.335 | 1.124 | 1.124 | ota_dc |
+| ota_linear_range_stretch (V) | at least 1.0, stretch | 1.238 | 1.238 | 1.336 | 1.335 | 1.124 | 1.124 | ota_dc |
+| ota_linear_range_temp_ends (V), 0 / 70 C | at least 1.0 |  | 1.212 / 1.259 (c) |  | 1.336 / 1.366 (c) |  | 1.059 / 1.124 (c) | ota_dc |
+| cutoff (Hz) | 200 to 450 | 292.0 | 290.5 | 210.8 | 209.9 | 429.6 | 427.1 | channel_ac |
+| peaking (dB) | at most 1 | 0.0000 | 0.0000 | 0.0003 | 0.0004 | 0.0000 | 0.0000 | channel_ac |
+| offset_sigma (mV), 30 samples at tt | at most 10 | 4.47 | 5.18 |  |  |  |  | channel_offset |
+| offset mean (mV), 30 samples at tt |  | -0.03 | 0.53 |  |  |  |  | channel_offset |
+| thd (dBc) | at most -36 at tt | -55.80 | -55.77 |  |  |  |  | channel_thd |
+| thd_corners (dBc) | at most -36 |  |  | -55.70 | -55.68 | -55.86 | -55.83 | channel_thd |
+| supply_current (uA) | at most 2 at tt | 1.169 | 1.170 |  |  |  |  | channel_supply |
+| powerdown_current (nA) | at most 20 at fast |  |  |  |  | 0.274 | 0.128 | channel_pd |
+| wakeup (ms) | at most 10 | 3.76 | 3.78 | 5.17 | 5.20 | 2.55 | 2.57 | channel_wake |
+| wake_final_cm (V) | 1.45 to 1.55 | 1.481 | 1.481 | 1.479 | 1.479 | 1.484 | 1.484 | channel_wake |
+| wake_final_vdiff (V) | 0.36 to 0.44 | 0.402 | 0.402 | 0.407 | 0.407 | 0.391 | 0.391 | channel_wake |
+| passband_gain (dB) | -1 to 1 at tt | 0.022 | 0.022 |  |  |  |  | channel_tran |
+| alias_rejection (dB) | at least 30 | 45.6 | 45.7 | 51.3 | 51.4 | 38.7 | 38.8 | channel_tran |
+| cmfb1_phase_margin (deg) | at least 45 | 67.8 | 67.3 | 70.9 | 70.4 | 63.2 | 62.6 | cmfb_loop |
+| cmfb2_phase_margin (deg) | at least 45 | 80.1 | 80.2 | 81.1 | 81.1 | 78.8 | 78.9 | cmfb_loop |
+| bias_startup (us) | at most 1000 | 148.7 | 141.2 | 159.1 | 153.9 | 142.7 | 136.0 | bias_start |
 | bias_final_current (nA) | 50 to 150 | 99.8 | 99.8 | 82.6 | 82.6 | 127.4 | 127.4 | bias_start |
-| bias_startup_temp_ends (us), 0 / 70 C | at most 1000 | 145.0 / 154.0 | 146.4 / 155.7 | 159.0 / 169.3 | 161.0 / 171.7 | 133.7 / 142.6 | 135.0 / 144.2 | bias_start |
+| bias_startup_temp_ends (us), 0 / 70 C | at most 1000 | 145.1 / 154.1 | 136.1 / 148.0 | 159.1 / 169.3 | 153.9 / 166.5 | 133.8 / 142.7 | 124.8 / 136.0 | bias_start |
 | bias_final_current_temp_ends (nA), 0 / 70 C | 50 to 150 | 90.5 / 114.9 | 90.5 / 114.9 | 82.6 / 104.9 | 82.6 / 104.9 | 100.4 / 127.4 | 100.4 / 127.4 | bias_start |
-| adc_load_gain (dB) | -1 to 1 | -0.412 | -0.412 | -0.476 | -0.476 | -0.490 | -0.490 | adc_load |
-| adc_load_final_cm (V) | 1.45 to 1.55 | 1.482 | 1.482 | 1.482 | 1.482 | 1.481 | 1.481 | adc_load |
-| overload_recovery (ms) | at most 10 | 5.71 | 5.72 | 8.05 | 8.05 | 3.71 | 3.72 | overload |
-| overload_final_cm (V) | 1.45 to 1.55 | 1.479 | 1.479 | 1.477 | 1.477 | 1.479 | 1.479 | overload |
-| thd_model (dBc) | at most -36 | | -55.83 (m) | | -55.68 (m) | | -55.91 (m) | model |
-| model_cutoff_agreement (%) | at most 5 | | 0.163 (m) | | 0.151 (m) | | 0.182 (m) | model |
+| adc_load_gain (dB) | -1 to 1 | -0.407 | -0.407 | -0.474 | -0.474 | -0.482 | -0.482 | adc_load |
+| adc_load_final_cm (V) | 1.45 to 1.55 | 1.484 | 1.484 | 1.483 | 1.484 | 1.486 | 1.486 | adc_load |
+| overload_recovery (ms) | at most 10 | 5.72 | 5.75 | 8.05 | 8.09 | 3.71 | 3.74 | overload |
+| overload_final_cm (V) | 1.45 to 1.55 | 1.481 | 1.481 | 1.479 | 1.479 | 1.484 | 1.484 | overload |
+| clamp_above_vadc (V) | at most 0.7 | 0.583 | 0.583 | 0.639 | 0.639 | 0.497 | 0.497 | clamp |
+| clamp_adc_current (uA) | at most 0.3 | 0.053 | 0.053 | 0.051 | 0.052 | 0.061 | 0.061 | clamp |
+| clamp_recovery (ms) | at most 10 | 2.75 | 2.77 | 3.88 | 3.91 | 1.95 | 1.96 | clamp |
+| clamp_final_cm (V) | 1.45 to 1.55 | 1.481 | 1.481 | 1.479 | 1.479 | 1.484 | 1.484 | clamp |
+| thd_model (dBc) | at most -36 | -55.83 (m) | -55.80 (m) | -55.68 (m) | -55.66 (m) | -55.86 (m) | -55.82 (m) | model |
+| model_cutoff_agreement (%) | at most 5 | 0.126 (m) | 0.165 (m) | 0.117 (m) | 0.153 (m) | 0.138 (m) | 0.181 (m) | model |
 
-(a) Printed by `signoff sim`, at a corner the row does not judge. (c) From
-`signoff run signoff/ota.toml`, the OTAs alone, extracted. (m) The
-Verilog-A model fitted at that corner to the extracted OTAs, by the model
-bench of `signoff run signoff/channel.toml`, which also runs the transistor
-channel's AC for the cutoff it is compared with.
+(c) From `signoff run signoff/ota.toml`, the OTAs alone, extracted. (m) The
+Verilog-A model fitted at that corner to the OTAs of that column, by the
+model bench, which also runs the transistor channel's AC for the cutoff it
+is compared with.
 
 At ss_bcs, extracted (`signoff run signoff/channel.toml`): linear range
-1.112 V, cutoff 388.4 Hz, peaking 0.000 dB, wake-up 2.82 ms with final common
-mode 1.481 V and differential output 0.397 V, alias rejection 40.5 dB, phase
-margins 64.9 and 78.8 degrees, bias start-up 161.7 us to 102.0 nA (170.0 us to
-129.5 nA at 70 C), ADC-load gain -0.387 dB with final common mode 1.483 V,
-overload recovery 4.15 ms with final common mode 1.481 V, and from the model
--55.47 dBc of THD with a cutoff 0.181% from the transistors'. The linear
+1.112 V, cutoff 387.0 Hz, peaking 0.000 dB, THD -55.41 dBc on the transistors,
+wake-up 2.85 ms with final common mode 1.482 V and differential output
+0.397 V, alias rejection 40.6 dB, phase margins 63.9 and 79.1 degrees, bias
+start-up 156.1 us to 102.0 nA (166.0 us to 129.5 nA at 70 C), ADC-load gain
+-0.386 dB with final common mode 1.485 V, overload recovery 4.17 ms with final
+common mode 1.482 V, the outputs 0.630 V above vadc with 0.036 uA into it and
+a recovery of 1.93 ms when vadc and vcm are lost, and from the model
+-55.45 dBc of THD with a cutoff 0.184% from the transistors'. The linear
 range there is the lowest of the four sign-off corners.
 
-The 30-sample offset is one draw of a spread: over 200 samples at tt
-(`make mismatch`, extracted OTAs) the sigma is 4.87 mV with a 95% interval of
-4.44 to 5.41 mV and the mean is -0.48 mV. `make crossings` runs the shortest
-benches at the corner crossings, and every row holds there (doc/design.rst).
-The drawn ota is 108.7 x 158.9 um and ota_in 108.7 x 150.9 um, with zero DRC
-errors and an LVS match (signoff run signoff/ota.toml). The integrator arrays
-cap_array1 (569.2 x 104.7 um, 40.46 pF differential at tt, extracted) and
-cap_array2 (664.4 x 100.7 um, 55.93 pF) pass the same checks in
-`signoff run signoff/caps.toml`, which holds each array's capacitance to its
-design value within the kit's 10% at every corner.
-The drawn cmfb (252.5 x 128.5 um) and enable (12.5 x 29.9 um) pass the same
-checks in `signoff run signoff/cmfb.toml` and `signoff/enable.toml`, which hold
-cmfb's sensed common mode to vcm within 5 mV and enable's threshold to 0.3 to
-0.7 of vdd (doc/design.rst).
+The clamp rows judge the time from 0.2 ms after vadc reaches 0 V to its
+return, once the output nodes have discharged through the clamp; over the
+whole time at 0 V the outputs reach 0.724 V above vadc at slow and the
+discharge peaks at 1.0 to 1.45 uA (doc/design.rst).
+
+The 30-sample offset is one draw of a spread: @@MISMATCH_README@@
+`make crossings` runs the shortest benches at the corner crossings
+(doc/design.rst), @@CROSSINGS_README@@ `make common-mode` runs the cutoff, THD
+and wake-up with the input common mode at 1.3 and 1.7 V at slow and fast, and
+every row holds there (doc/datasheet.rst).
+
+Each leaf block is drawn by its own script in `layout/` and passes the kit's
+DRC with zero errors and an LVS match in its own configuration, with one row
+on the block alone at tt, slow and fast: `signoff/ota.toml` (ota
+113.4 x 146.5 um, ota_in 116.9 x 138.5 um; linear range), `signoff/caps.toml`
+(cap_array1 569.2 x 104.7 um, cap_array2 664.4 x 100.7 um; capacitance within
+the kit's 10%), `signoff/cmfb.toml` (252.5 x 128.5 um; sensed common mode
+within 5 mV of vcm), `signoff/bias.toml` (146.3 x 86.3 um; final current),
+`signoff/enable.toml` (12.5 x 29.9 um; threshold within 0.3 to 0.7 of vdd at
+3.0 and 3.6 V) and `signoff/clamp.toml` (49.4 x 42.9 um; forward drop at
+100 nA at most 0.7 V). The blocks of one channel cover 272,499 um2 before the
+top-level wiring, with 76,156 um2 of MIM, so a chip holds two channels within
+the kit's recommended 174,800 um2 of MIM (rule MIM.gR); the density rules
+belong to the chip's fill and are not checked here. The couplings of the
+mirrored OTA wiring hold within 1 fF of their mirrors (tests/test_coupling.py
+on `signoff extract signoff/ota.toml ota ota_in`).
 
 Every configuration in `signoff/` ends `SIGNOFF PASS`. `signoff/pending`,
-which the test command prints, lists what is not met or not built; it holds
-no row now.
+which the test command prints, lists what is not met or not built: the
+programmable cutoff and the third-order mode, which are not built yet.
 
 ## Ports
 

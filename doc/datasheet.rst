@@ -312,7 +312,7 @@ ADC-load gain -0.386 dB, overload recovery 4.17 ms, and the outputs 0.630 V
 above vadc with 0.036 uA into it and a recovery of 1.93 ms when vadc and vcm
 are lost. The offset figure is judged on the extracted channel; the
 schematic figure beside it is from signoff sim with ``--schematic``. Over
-200 samples the sigma is @@MISMATCH@@ (``make mismatch``).
+200 samples the sigma is 5.57 mV with a 95% interval of 5.07 to 6.18 mV (``make mismatch``).
 
 The clamp rows judge the time from 0.2 ms after vadc reaches 0 V to its
 return. The charge of the output nodes leaves through the clamp while vadc
@@ -636,8 +636,8 @@ Offset
 
 The input-referred offset of the 30 fixed-seed mismatch samples at tt that
 sign-off judges (channel_offset of signoff run signoff/channel.toml,
-extracted). Over 200 samples (``make mismatch``) the sigma is 4.87 mV, with
-a 95% interval of 4.44 to 5.41 mV.
+extracted). Over 200 samples (``make mismatch``) the sigma is 5.57 mV, with
+a 95% interval of 5.07 to 6.18 mV.
 
 Layout
 ------
@@ -756,9 +756,10 @@ Corner crossings
 
 Outside sign-off, ``make crossings`` runs each block's shortest bench at the
 crossings of process, passives, supply and temperature that the operating
-conditions allow (doc/design.rst). Every row holds there. The cutoff keeps
-5.2% to its floor and 4.7% to its ceiling, and the lowest OTA linear range is
-1.059 V, with ff transistors and bcs passives at 0 C and 3.6 V.
+conditions allow, on the extracted channel (doc/design.rst). Every row holds
+there. The cutoff keeps 4.9% to its floor and 5.1% to its ceiling, and the
+lowest OTA linear range is 1.059 V, with ff transistors and bcs passives at
+0 C and 3.6 V.
 
 Behavioural model
 -----------------

@@ -91,11 +91,13 @@ return, once the output nodes have discharged through the clamp; over the
 whole time at 0 V the outputs reach 0.724 V above vadc at slow and the
 discharge peaks at 1.0 to 1.45 uA (doc/design.rst).
 
-The 30-sample offset is one draw of a spread: @@MISMATCH_README@@
-`make crossings` runs the shortest benches at the corner crossings
-(doc/design.rst), @@CROSSINGS_README@@ `make common-mode` runs the cutoff, THD
-and wake-up with the input common mode at 1.3 and 1.7 V at slow and fast, and
-every row holds there (doc/datasheet.rst).
+The 30-sample offset is one draw of a spread: over 200 samples at tt
+(`make mismatch`, every block extracted) the sigma is 5.57 mV with a 95%
+interval of 5.07 to 6.18 mV and the mean is -0.68 mV. `make crossings` runs
+the shortest benches at the corner crossings on the extracted channel, and
+every row holds there (doc/design.rst). `make common-mode` runs the cutoff,
+THD and wake-up with the input common mode at 1.3 and 1.7 V at slow and fast,
+and every row holds there too (doc/datasheet.rst).
 
 Each leaf block is drawn by its own script in `layout/` and passes the kit's
 DRC with zero errors and an LVS match in its own configuration, with one row

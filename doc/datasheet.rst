@@ -580,7 +580,7 @@ Noise
    :width: 80%
 
 The noise is an estimate from a .noise analysis of the transistor channel at
-tt with the extracted OTAs (the channel_noise bench of
+tt on the extracted channel (the channel_noise bench of
 ``records/channel.toml``, ``make records``), with the 10 kohm sensor
 resistors a side and the ADC's 2 pF a side, solved without KLU. It is
 referred to the differential input through the channel's own response, and
@@ -589,7 +589,7 @@ their full thermal noise in ngspice's .noise: a 1.08 Mohm rhigh and a
 0.324 Mohm rppd each give 1.000 times sqrt(4kTR) (the resistor_noise bench
 of the same configuration). Sign-off judges none of these figures.
 
-.. list-table:: Noise at tt, extracted OTAs (estimate from .noise)
+.. list-table:: Noise at tt, extracted (estimate from .noise)
    :header-rows: 1
 
    * - figure

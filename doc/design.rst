@@ -59,9 +59,9 @@ conductances. A sense resistor Rs counts as 1/Rs.
 
 The cutoff is centred on the geometric centre of its spread over the corners
 and crossings, sqrt(200 x 450) = 300 Hz less the spread's own skew: channel_ac
-gives 292.1 Hz at tt on the schematic and 291.5 Hz with the extracted OTAs
-(signoff run), 210.5 Hz at slow and 428.9 Hz at fast, so each end keeps at
-least 4.7%. The cmim units were made 2% smaller together for this; ratios of
+gives 292.0 Hz at tt on the schematic and 290.5 Hz on the extracted channel
+(signoff run), 209.9 Hz at slow and 427.1 Hz at fast, so each end keeps at
+least 4.9%. The cmim units were made 2% smaller together for this; ratios of
 like units set the shape and the gain, so neither moved.
 
 The sense resistors load both nodes by about 0.19 G, so C2/C1 is 1.4 for a flat
@@ -190,7 +190,7 @@ Stacks at every corner
 and one load stack sit on the channel's own bias lines with their drains held at
 the channel's own drain voltages, and a 1 mV gate step gives gm/ID.
 
-.. list-table:: Stacks in the channel (stacks bench by make stacks, extracted OTAs)
+.. list-table:: Stacks in the channel (stacks bench by make stacks, extracted OTAs, the other blocks from their schematics, before the OTA wiring was mirrored)
    :header-rows: 1
 
    * - figure
@@ -292,10 +292,10 @@ its whole area.
 The channel then has 1.81 x 2.63 = 4.8 mV, against the specification's 10 mV.
 The load area is 300 um2 rather than the 350 um2 of the first plan, which
 costs 0.2 mV. The channel_offset bench gives 4.47 mV over 30 samples on the
-schematic (signoff sim, tt) and 4.88 mV with the extracted OTAs (signoff run,
+schematic (signoff sim, tt) and 5.18 mV on the extracted channel (signoff run,
 tt). The extracted netlist names and orders its devices differently, so the
 same seeds give other draws, and a sigma from 30 samples is uncertain by about
-13%. Over 200 samples the sigma is 4.87 mV (below).
+13%. Over 200 samples the sigma is 5.57 mV (below).
 
 Common-mode feedback
 --------------------
@@ -351,19 +351,17 @@ conversions. Seen from node 2 that is a switched conductance of about 8 nS a
 side, which draws no common-mode charge and lowers the DC gain by about
 0.4 dB. benches/adc_load.sp switches the 2 pF with sg13_hv transmission gates
 driven by a 4 kS/s clock with 20 ns edges, and takes the gain of a 0.4 Vpp
-50 Hz tone from the held samples. The gain is -0.41, -0.48 and -0.49 dB at
-tt, slow and fast, and the output common mode ends at 1.482, 1.482 and
-1.481 V (signoff sim, extracted OTAs); at ss_bcs signoff run, extracted OTAs, gives -0.39 dB
-and 1.483 V.
+50 Hz tone from the held samples. The gain is -0.41, -0.47, -0.48 and
+-0.39 dB at tt, slow, fast and ss_bcs, and the output common mode ends at
+1.484, 1.484, 1.486 and 1.485 V (signoff run, extracted).
 
 In overload, benches/overload.sp drives inp to vdd and inn to ground through
 10 kohm a side for 20 ms after wake-up, which forward biases a source-to-well
 junction of M1, then releases both inputs to 0.1 V differential. The
-differential output is back within 1 mV of its final value 5.72, 8.05 and
-3.72 ms after the release at tt, slow and fast, under the 10 ms allowed for a
-wake-up, with the common mode at 1.478, 1.477 and 1.479 V (signoff sim,
-extracted OTAs); at ss_bcs signoff run, extracted OTAs, gives 4.15 ms and
-1.481 V.
+differential output is back within 1 mV of its final value 5.75, 8.09, 3.74
+and 4.17 ms after the release at tt, slow, fast and ss_bcs, under the 10 ms
+allowed for a wake-up, with the common mode at 1.481, 1.479, 1.484 and
+1.482 V (signoff run, extracted).
 
 Output clamp
 ------------
@@ -579,11 +577,8 @@ against the netlists (match) and a capacitance-only extraction, and
 ``benches/cap_ac.sp`` measures each array's differential capacitance at tt, slow and fast,
 held to its design value within the kit's 10% cmim tolerance. The wiring adds
 0.4% to each differential capacitance and 0.24 pF a side to node 2's grounded
-capacitance. The channel simulates the arrays from their netlists; with the
-extracted arrays in their place channel_ac at tt gives 290.4 Hz against
-291.5 Hz, 0.35% lower (signoff sim of channel_ac with a configuration kept
-outside the repository that adds the arrays' layouts to signoff/channel.toml,
-extracted OTAs and arrays).
+capacitance. The channel configuration names both arrays' layouts, so every
+channel bench simulates their extraction.
 
 Layout of cmfb and enable
 -------------------------

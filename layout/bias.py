@@ -3,7 +3,7 @@
 import re
 import sys
 
-from draw import PAD, PITCH, ROOT, WIRE, Canvas, db, um
+from draw import PAD, PITCH, ROOT, WIRE, Canvas, db, guard_ring, um
 import views
 
 MODELS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "rppd": "rppd"}
@@ -306,18 +306,8 @@ def draw():
     if devices:
         sys.exit(f"bias: not drawn: {', '.join(sorted(devices))}")
 
-    # guard ring: the tie strips across, two strips up the sides
-    right = max(box[2] for box in rows) + 2.0
-    for tap in taps:
-        drawing.pcell("ptap1", {"w": f"{right:.3f}u", "l": "0.6u"}, 0.0, tap)
-        drawing.box("metal1", 0.0, tap + 0.15, right, tap + 0.45)
-        drawing.via1(drawing.bus_x["vss"], tap + 0.3)
-        drawing.via2(drawing.bus_x["vss"], tap + 0.3)
-        drawing.bus_y.setdefault("vss", []).append(tap + 0.3)
-    for low, high in zip(taps, taps[1:]):
-        for x in (0.0, right - 0.6):
-            drawing.pcell("ptap1", {"w": "0.6u", "l": f"{high - low - 1.5:.3f}u"}, x, low + 1.05)
-            drawing.box("metal1", x + 0.15, low + 0.15, x + 0.45, high + 0.45)
+    # guard ring
+    guard_ring(drawing, taps, max(box[2] for box in rows) + 2.0)
     drawing.lines()
     return drawing
 

@@ -127,3 +127,18 @@ def _origin(cell, rotation):
         if not box.empty():
             return box.transformed(rotation).p1
     return cell.dbbox().transformed(rotation).p1
+
+
+def guard_ring(drawing, taps, right):
+    """p+ tie strips across the cell at each height in taps, joined by two strips up
+    the sides, each strip tied to the vss line of the drawing's bus."""
+    for tap in taps:
+        drawing.pcell("ptap1", {"w": f"{right:.3f}u", "l": "0.6u"}, 0.0, tap)
+        drawing.box("metal1", 0.0, tap + 0.15, right, tap + 0.45)
+        drawing.via1(drawing.bus_x["vss"], tap + 0.3)
+        drawing.via2(drawing.bus_x["vss"], tap + 0.3)
+        drawing.bus_y.setdefault("vss", []).append(tap + 0.3)
+    for low, high in zip(taps, taps[1:]):
+        for x in (0.0, right - 0.6):
+            drawing.pcell("ptap1", {"w": "0.6u", "l": f"{high - low - 1.5:.3f}u"}, x, low + 1.05)
+            drawing.box("metal1", x + 0.15, low + 0.15, x + 0.45, high + 0.45)

@@ -2,7 +2,7 @@
 
 import sys
 
-from draw import LANDING, LAYERS, PAD, PITCH, WIRE, Canvas, db, snap, um
+from draw import LANDING, LAYERS, PAD, PITCH, WIRE, Canvas, db, guard_ring, snap, um
 import gen_ota
 import views
 
@@ -333,18 +333,8 @@ def draw(name):
         top = drawing.tracks(above, box[3], +1, table["above"], f"{name} {kind} above") if above else box[3]
         y = tie(top + 0.6)
 
-    # guard ring: the tie strips across, two strips up the sides
-    right = 2 * axis
-    for tap in taps:
-        drawing.pcell("ptap1", {"w": f"{right:.3f}u", "l": "0.6u"}, 0.0, tap)
-        drawing.box("metal1", 0.0, tap + 0.15, right, tap + 0.45)
-        drawing.via1(drawing.bus_x["vss"], tap + 0.3)
-        drawing.via2(drawing.bus_x["vss"], tap + 0.3)
-        drawing.bus_y["vss"].append(tap + 0.3)
-    for low, high in zip(taps, taps[1:]):
-        for x in (0.0, right - 0.6):
-            drawing.pcell("ptap1", {"w": "0.6u", "l": f"{high - low - 1.5:.3f}u"}, x, low + 1.05)
-            drawing.box("metal1", x + 0.15, low + 0.15, x + 0.45, high + 0.45)
+    # guard ring
+    guard_ring(drawing, taps, 2 * axis)
     drawing.lines()
     return drawing
 

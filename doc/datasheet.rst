@@ -354,7 +354,12 @@ input common mode, and the harmonics of a long run at 1 Vpp, from the model
 (``make linearity``: the model_linearity bench of ``records/channel.toml``
 at each corner, refitted there to the extracted OTAs). gm/gm0 is the
 describing-function gm of ota_in at the amplitude it sees, against its
-small-signal gm. The tables are written by ``tools/linearity.py``.
+small-signal gm. The tables are written by ``tools/linearity.py``. They were
+made before the OTA wiring was mirrored and the other blocks were drawn. A
+later ``make linearity`` on the present cells gave the amplitude and
+common-mode sweeps within 0.2 dB of them at every corner, and then stopped
+at the 20-minute limit of its 50-period spectrum on a machine loaded with
+other runs, so the tables were not rewritten from it.
 
 .. linearity table start
 

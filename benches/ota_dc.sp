@@ -13,10 +13,11 @@ ren ensrc en 10k
 xenable en enb enbuf vdd 0 enable
 xbias enbuf enb vbp vbn vdd 0 bias
 
-* input pair driven about vcm through 10 kohm a side, held at -0.8 V while
-* the bias starts, then ramped to +0.8 V at 0.1 V/ms, where the capacitive
-* currents of a few pA are a constant that the derivative does not see
-vid vid 0 pwl(0 -0.8 1m -0.8 17m 0.8)
+* input pair driven about vcm through 10 kohm a side, held at -0.85 V while
+* the bias starts, then ramped to +0.85 V at 0.1 V/ms, where the capacitive
+* currents of a few pA are a constant that the derivative does not see; gm
+* is taken over -0.8 to 0.8 V, clear of the ramp's first 0.5 ms
+vid vid 0 pwl(0 -0.85 1m -0.85 18m 0.85)
 bip sp 0 v={vcm}+v(vid)/2
 bin sn 0 v={vcm}-v(vid)/2
 rsp sp inp 10k
@@ -53,7 +54,7 @@ alter vhp dc = 1.25
 alter vhn dc = 1.25
 alter vip dc = 1.25
 alter vin dc = 1.25
-tran 5u 17m 0 5u
+tran 5u 18m 0 5u
 let i_ota = i(vhp)-i(vhn)
 let i_in = i(vip)-i(vin)
 wrdata ota_dc_125.dat v(vid) i_ota i_in
@@ -62,7 +63,7 @@ alter vhp dc = 1.5
 alter vhn dc = 1.5
 alter vip dc = 1.5
 alter vin dc = 1.5
-tran 5u 17m 0 5u
+tran 5u 18m 0 5u
 let i_ota = i(vhp)-i(vhn)
 let i_in = i(vip)-i(vin)
 wrdata ota_dc_150.dat v(vid) i_ota i_in
@@ -71,7 +72,7 @@ alter vhp dc = 1.75
 alter vhn dc = 1.75
 alter vip dc = 1.75
 alter vin dc = 1.75
-tran 5u 17m 0 5u
+tran 5u 18m 0 5u
 let i_ota = i(vhp)-i(vhn)
 let i_in = i(vip)-i(vin)
 wrdata ota_dc_175.dat v(vid) i_ota i_in

@@ -20,8 +20,9 @@ import measure  # noqa: E402
 
 LEVELS = ("125", "150", "175")
 CELLS = (("ota", "i_ota"), ("in", "i_in"))
-# the grid on which gm is taken, as a dc sweep would step
+# the grid on which gm is taken, as a dc sweep would step, and its span
 GM_STEP = 5e-3
+GM_SPAN = 0.8
 
 
 def ota_dc(folder, start=1e-3):
@@ -32,14 +33,9 @@ def ota_dc(folder, start=1e-3):
     for level in LEVELS:
         _, columns = measure.read_wrdata(folder / f"ota_dc_{level}.dat")
         time = next(iter(columns.values()))
-        ramp = time >= start
-        vid = measure.column(columns, "v(vid)")[ramp]
-        if vid.size < 3 or not np.all(np.diff(vid) > 0):
-            raise ValueError(f"the input of ota_dc_{level}.dat does not rise through the ramp")
-        grid = np.arange(vid[0], vid[-1] + GM_STEP / 2, GM_STEP)
+        vid = measure.column(columns, "v(vid)")
         for cell, name in CELLS:
-            current = np.interp(grid, vid, measure.column(columns, name)[ramp])
-            gm = np.gradient(current, grid)
+            grid, gm = measure.ramp_gm(time, vid, measure.column(columns, name), start, GM_STEP, GM_SPAN)
             spans[f"{cell}_{level}"] = measure.linear_range(grid, gm)
             peaks[f"{cell}_{level}"] = float(np.max(gm))
     narrowest = min(spans, key=spans.get)

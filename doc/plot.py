@@ -192,8 +192,13 @@ def gm(figure, roots):
     axes = figure.figure.add_subplot()
     for corner in CORNERS:
         folder = signoff_folder(roots.signoff, "ota_dc", corner)
-        path = folder / "ota_dc.dat"
-        vid, (ota, ota_in) = wrdata(path, ["g_ota_150", "g_in_150"])
+        time, (vid, ota, ota_in) = wrdata(folder / "ota_dc_150.dat", ["v(vid)", "i_ota", "i_in"])
+        try:
+            grid, ota = measure.ramp_gm(time, vid, ota, 1e-3, 5e-3, 0.8)
+            _, ota_in = measure.ramp_gm(time, vid, ota_in, 1e-3, 5e-3, 0.8)
+        except ValueError as error:
+            raise PlotError(f"{folder / 'ota_dc_150.dat'}: {error}") from None
+        vid = grid
         figure.source(SIGNOFF_RUN, netlists(folder))
         axes.plot(vid, ota * 1e9, color=COLOURS[corner], label=f"ota, {corner}")
         axes.plot(vid, ota_in * 1e9, color=COLOURS[corner], linestyle="--", label=f"ota_in, {corner}")

@@ -424,3 +424,32 @@ def test_harmonic_levels_reject_a_bad_order():
     t = np.linspace(0, 4 / FREQ, 8001)
     with pytest.raises(ValueError):
         measure.harmonic_levels_dbc(t, np.sin(2 * math.pi * FREQ * t), FREQ, 4, 1)
+
+
+# ramp_gm
+
+RAMP_TIME = np.linspace(1e-3, 18e-3, 3401)
+
+
+def test_ramp_gm_known_slope():
+    vin = -0.85 + (RAMP_TIME - 1e-3) * 100.0
+    grid, gm = measure.ramp_gm(RAMP_TIME, vin, 160e-9 * vin + 2e-9, 1e-3, 5e-3, 0.8)
+    assert grid[0] == pytest.approx(-0.8) and grid[-1] == pytest.approx(0.8) and grid.size == 321
+    assert np.allclose(gm, 160e-9, rtol=1e-6)
+
+
+def test_ramp_gm_of_a_short_ramp_fails():
+    vin = -0.7 + (RAMP_TIME - 1e-3) * 90.0
+    with pytest.raises(ValueError, match="cover"):
+        measure.ramp_gm(RAMP_TIME, vin, 160e-9 * vin, 1e-3, 5e-3, 0.8)
+
+
+def test_ramp_gm_of_a_falling_input_fails():
+    vin = 0.85 - (RAMP_TIME - 1e-3) * 100.0
+    with pytest.raises(ValueError, match="rise"):
+        measure.ramp_gm(RAMP_TIME, vin, 160e-9 * vin, 1e-3, 5e-3, 0.8)
+
+
+def test_ramp_gm_of_unequal_lengths_fails():
+    with pytest.raises(ValueError, match="points"):
+        measure.ramp_gm(RAMP_TIME, RAMP_TIME[:-1], RAMP_TIME, 1e-3, 5e-3, 0.8)

@@ -34,10 +34,10 @@ LEVELS = ("125", "150", "175")
 
 
 def write_ota_dc(folder, widths, rising=True):
-    """Output currents of a ramp from -0.8 to 0.8 V after 1 ms, whose gm is a
+    """Output currents of a ramp from -0.85 to 0.85 V after 1 ms, whose gm is a
     parabola of the given width for each of ota and ota_in at each level."""
-    time = np.concatenate([np.linspace(0.0, 1e-3, 50, endpoint=False), np.linspace(1e-3, 17e-3, 3201)])
-    vid = np.clip(-0.8 + (time - 1e-3) * 100.0, -0.8, 0.8)
+    time = np.concatenate([np.linspace(0.0, 1e-3, 50, endpoint=False), np.linspace(1e-3, 18e-3, 3401)])
+    vid = np.maximum(-0.85 + (time - 1e-3) * 100.0, -0.85)
     if not rising:
         vid = -vid
     for level, (width_ota, width_in) in zip(LEVELS, zip(widths[0::2], widths[1::2])):

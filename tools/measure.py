@@ -272,6 +272,25 @@ def linear_edges(x, g, drop=0.05):
     return float(lower), float(upper)
 
 
+def ramp_gm(time, vin, current, start, step, span):
+    """Transconductance of a quasi-static input ramp that begins at start,
+    taken from -span to span on a grid of step in the input: the grid and
+    d(current)/d(vin)."""
+    time = _vector("time", time, 3)
+    vin = _vector("vin", vin, 3)
+    current = _vector("current", current, 3)
+    if not time.size == vin.size == current.size:
+        raise ValueError(f"time, vin and current have {time.size}, {vin.size} and {current.size} points")
+    ramp = time >= start
+    vin, current = vin[ramp], current[ramp]
+    if vin.size < 3 or not np.all(np.diff(vin) > 0):
+        raise ValueError("the input does not rise through the ramp")
+    if vin[0] > -span or vin[-1] < span:
+        raise ValueError(f"the ramp from {vin[0]:g} to {vin[-1]:g} V does not cover {span:g} V either way")
+    grid = np.linspace(-span, span, int(round(2 * span / step)) + 1)
+    return grid, np.gradient(np.interp(grid, vin, current), grid)
+
+
 def linear_range(x, g, drop=0.05):
     """Span of x over which g stays within drop of its peak, about the peak."""
     lower, upper = linear_edges(x, g, drop)

@@ -41,14 +41,15 @@ NOISE_RUN = Run("signoff sim records/channel.toml channel_noise --corner tt --ou
                 "records/channel.toml channel_noise")
 LINEARITY_RUN = Run("python3 tools/linearity.py, model_linearity of records/channel.toml, Verilog-A OTAs",
                     "records/channel.toml model_linearity, Verilog-A OTAs")
-NETLISTS = {"extracted": ("extracted OTAs", "extracted ota and ota_in"),
-            "schematic": ("OTA schematics", "ota and ota_in schematics")}
+NETLISTS = {"extracted": ("extracted", "every leaf block of the run extracted"),
+            "schematic": ("schematics", "every leaf block of the run from its schematic")}
 
 WAKE_EDGE_MS = 0.1
 SLEEP_EDGE_MS = 8.0
 OVERLOAD_MS = (10.0, 30.0)
 
-CELL_LINE = re.compile(r"^\* (?P<cell>ota|ota_in)(?P<extracted>, extracted by Magic)?\s*$")
+CELL_LINE = re.compile(r"^\* (?P<cell>\w+)(?P<extracted>, extracted by (Magic|the project))?\s*$")
+CELLS = {"ota", "ota_in", "cmfb", "bias", "enable", "clamp", "cap_array1", "cap_array2"}
 
 
 class PlotError(Exception):
@@ -101,14 +102,14 @@ def netlists(folder):
     """'extracted' or 'schematic', from the cells that signoff wrote for the run."""
     cells = folder / "cells.spice"
     if not cells.is_file():
-        raise PlotError(f"{cells}: missing, so the OTA netlists of the run are unknown")
+        raise PlotError(f"{cells}: missing, so the netlists of the run are unknown")
     kinds = {}
     for line in cells.read_text(errors="replace").splitlines():
         match = CELL_LINE.match(line)
-        if match:
-            kinds[match["cell"]] = "extracted" if match["extracted"] else "schematic"
-    if set(kinds) != {"ota", "ota_in"} or len(set(kinds.values())) != 1:
-        raise PlotError(f"{cells}: ota and ota_in are not both extracted or both schematic")
+        if match and match["cell"] in CELLS:
+            kinds.setdefault(match["cell"], "extracted" if match["extracted"] else "schematic")
+    if not {"ota", "ota_in"} <= set(kinds) or len(set(kinds.values())) != 1:
+        raise PlotError(f"{cells}: the leaf blocks of the run are not all extracted or all schematic")
     return kinds["ota"]
 
 

@@ -162,12 +162,15 @@ list, so the channel is not signed off yet.
 | `make gmid` | gm/ID tables of the kit's sg13_hv devices into `build/gmid` |
 | `make cells` | types out `cells/ota.spice` and `cells/ota_in.spice` from `cells/gen_ota.py` |
 
-`bash .ci/run` installs what the tests need and runs `make test`. On a clean
-clone of commit b3664a3, with an empty HOME on 8 cores, it took 8 min 23 s and
-ended `SIGNOFF PASS` for all three configurations: caps, channel (four corners,
-the model bench and both circuit faults) and ota. `make main` on a clean
-clone of commit d4518cd took 4 min 33 s, the time of channel_tran with the
-extracted OTAs.
+`bash .ci/run` installs what the tests need and runs `make test`, which
+runs the seven configurations side by side. On a clean clone of commit
+c8b18a7, with an empty HOME on 8 cores, it took 30 min 2 s, while a second
+full run of signoff/channel.toml shared the machine, and ended `SIGNOFF PASS`
+for all seven: bias, caps, channel (four corners, the model bench and both
+circuit faults), clamp, cmfb, enable and ota. Before that, a clean clone of
+2623835 took 17 min 10 s, its first minutes beside a model run. `make main`
+on a clean clone of commit d4518cd took 4 min 33 s, the time of
+channel_tran with the extracted OTAs.
 
 ## The model in a designer's own deck
 

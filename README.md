@@ -164,13 +164,11 @@ list, so the channel is not signed off yet.
 
 `bash .ci/run` installs what the tests need and runs `make test`, which
 runs the seven configurations side by side. On a clean clone of commit
-c8b18a7, with an empty HOME on 8 cores, it took 30 min 2 s, while a second
-full run of signoff/channel.toml shared the machine, and ended `SIGNOFF PASS`
-for all seven: bias, caps, channel (four corners, the model bench and both
-circuit faults), clamp, cmfb, enable and ota. Before that, a clean clone of
-2623835 took 17 min 10 s, its first minutes beside a model run. `make main`
-on a clean clone of commit d4518cd took 4 min 33 s, the time of
-channel_tran with the extracted OTAs.
+8f45f84, with an empty HOME on 8 cores, it took 16 min 27 s and ended
+`SIGNOFF PASS` for all seven: bias, caps, channel (four corners, the model
+bench and both circuit faults), clamp, cmfb, enable and ota. `make main` on a
+clean clone of commit d4518cd took 4 min 33 s, the time of channel_tran with
+the extracted OTAs.
 
 ## The model in a designer's own deck
 

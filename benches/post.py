@@ -20,12 +20,14 @@ import measure  # noqa: E402
 
 LEVELS = ("125", "150", "175")
 CELLS = (("ota", "i_ota"), ("in", "i_in"))
-# the grid on which gm is taken, as a dc sweep would step, and its span
+# the start of ota_dc's input ramp, the grid on which gm is taken, as a dc
+# sweep would step, and its span
+GM_START = 1e-3
 GM_STEP = 5e-3
 GM_SPAN = 0.8
 
 
-def ota_dc(folder, start=1e-3):
+def ota_dc(folder, start=GM_START):
     """Linear range of both OTAs at each held output level, from the output
     currents of an input ramp that begins at start."""
     spans = {}

@@ -23,9 +23,10 @@ from matplotlib.ticker import FormatStrFormatter  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tools"))
+sys.path[:0] = [str(ROOT / "tools"), str(ROOT / "benches")]
 
 import measure  # noqa: E402
+from post import GM_SPAN, GM_START, GM_STEP  # noqa: E402
 from mismatch import SampleError, read_sample, statistics  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
@@ -195,8 +196,8 @@ def gm(figure, roots):
         folder = signoff_folder(roots.signoff, "ota_dc", corner)
         time, (vid, ota, ota_in) = wrdata(folder / "ota_dc_150.dat", ["v(vid)", "i_ota", "i_in"])
         try:
-            grid, ota = measure.ramp_gm(time, vid, ota, 1e-3, 5e-3, 0.8)
-            _, ota_in = measure.ramp_gm(time, vid, ota_in, 1e-3, 5e-3, 0.8)
+            grid, ota = measure.ramp_gm(time, vid, ota, GM_START, GM_STEP, GM_SPAN)
+            _, ota_in = measure.ramp_gm(time, vid, ota_in, GM_START, GM_STEP, GM_SPAN)
         except ValueError as error:
             raise PlotError(f"{folder / 'ota_dc_150.dat'}: {error}") from None
         vid = grid

@@ -1,5 +1,6 @@
 adc_load: 50 Hz tone through the whole channel into the switched 2 pF sampling load of the adc
 .include $ROOT/cells/channel.spice
+.include $ROOT/benches/code.inc
 
 * supply, references and enable edge at 100 us
 vdd vdd 0 {vdd}
@@ -15,7 +16,7 @@ vin sn 0 sin({vcm} -0.1 50 0 0 0)
 rsp sp inp 10k
 rsn sn inn 10k
 
-xdut inp inn vcm en outp outn vdd vdd 0 channel
+xdut inp inn vcm en code0 code1 code2 code3 code4 code5 outp outn vdd vddd vdd 0 channel
 
 * adc clock at 4 kS/s with 20 ns edges, tracking for the first half of each
 * 250 us period and resetting to vcm for the second; each phase rises only

@@ -1,5 +1,6 @@
 bias_start: bias current from a zero state, at the enable edge and on a supply ramp
 .include $ROOT/cells/channel.spice
+.include $ROOT/benches/code.inc
 
 * case a: supply steady, enable edge at 100 us
 vdda vdda 0 {vdd}
@@ -10,7 +11,7 @@ vena ensa 0 pwl(0 0 100u 0 101u {vdd})
 rena ensa ena 10k
 rspa vcmsa inpa 10k
 rsna vcmsa inna 10k
-xdut inpa inna vcma ena outpa outna vdda vdda 0 channel
+xdut inpa inna vcma ena code0 code1 code2 code3 code4 code5 outpa outna vdda vddd vdda 0 channel
 xadcpa outpa 0 cap_cmim w=36.5u l=36.5u
 xadcna outna 0 cap_cmim w=36.5u l=36.5u
 
@@ -32,7 +33,7 @@ xcmdb vcmb 0 cap_cmim w=73u l=73u
 renb vddb enb 10k
 rspb vcmsb inpb 10k
 rsnb vcmsb innb 10k
-xdutb inpb innb vcmb enb outpb outnb vddb vddb 0 channel
+xdutb inpb innb vcmb enb code0 code1 code2 code3 code4 code5 outpb outnb vddb vddd vddb 0 channel
 xadcpb outpb 0 cap_cmim w=36.5u l=36.5u
 xadcnb outnb 0 cap_cmim w=36.5u l=36.5u
 

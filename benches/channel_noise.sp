@@ -1,5 +1,6 @@
 channel_noise: noise of the whole channel, referred to the differential input
 .include $ROOT/cells/channel.spice
+.include $ROOT/benches/code.inc
 
 * supply, references and enable
 vdd vdd 0 {vdd}
@@ -16,7 +17,7 @@ bin sn 0 v={vcm}-v(vid)/2
 rsp sp inp 10k
 rsn sn inn 10k
 
-xdut inp inn vcm en outp outn vdd vdd 0 channel
+xdut inp inn vcm en code0 code1 code2 code3 code4 code5 outp outn vdd vddd vdd 0 channel
 
 * adc sampling capacitors
 xadcp outp 0 cap_cmim w=36.5u l=36.5u

@@ -1,5 +1,6 @@
 channel_pd: supply current of the channel held in power-down
 .include $ROOT/cells/channel.spice
+.include $ROOT/benches/code.inc
 
 * supply, references and enable held low
 vdd vdd 0 {vdd}
@@ -15,7 +16,7 @@ vin sn 0 {vcm}
 rsp sp inp 10k
 rsn sn inn 10k
 
-xdut inp inn vcm en outp outn vdd vdd 0 channel
+xdut inp inn vcm en code0 code1 code2 code3 code4 code5 outp outn vdd vddd vdd 0 channel
 
 * adc sampling capacitors
 xadcp outp 0 cap_cmim w=36.5u l=36.5u
@@ -27,10 +28,11 @@ xadcn outn 0 cap_cmim w=36.5u l=36.5u
 .option gmin=1e-15
 
 .control
-save vdd#branch outp outn
+save vdd#branch vddd#branch outp outn
 tran 10u 2m 0 20u
 meas tran iavg avg vdd#branch from=1m to=2m
-let idd_na = -iavg*1e9
+meas tran ilogic avg vddd#branch from=1m to=2m
+let idd_na = -(iavg+ilogic)*1e9
 print idd_na
 .endc
 .end

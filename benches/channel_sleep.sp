@@ -1,5 +1,6 @@
 channel_sleep: power-down from a settled state with 0.4 V differential dc at the input
 .include $ROOT/cells/channel.spice
+.include $ROOT/benches/code.inc
 
 * supply, references, enable edge at 100 us and a falling edge over 10 us at
 * 8 ms, since a 1 us falling edge stops the step control in the clamp at fast
@@ -16,7 +17,7 @@ vin sn 0 {vcm-0.2}
 rsp sp inp 10k
 rsn sn inn 10k
 
-xdut inp inn vcm en outp outn vdd vdd 0 channel
+xdut inp inn vcm en code0 code1 code2 code3 code4 code5 outp outn vdd vddd vdd 0 channel
 
 * adc sampling capacitors
 xadcp outp 0 cap_cmim w=36.5u l=36.5u

@@ -1,5 +1,6 @@
 channel_supply: supply current of the enabled channel, inputs at common mode
 .include $ROOT/cells/channel.spice
+.include $ROOT/benches/code.inc
 
 * supply, references and enable
 vdd vdd 0 {vdd}
@@ -15,7 +16,7 @@ vin sn 0 {vcm}
 rsp sp inp 10k
 rsn sn inn 10k
 
-xdut inp inn vcm en outp outn vdd vdd 0 channel
+xdut inp inn vcm en code0 code1 code2 code3 code4 code5 outp outn vdd vddd vdd 0 channel
 
 * adc sampling capacitors
 xadcp outp 0 cap_cmim w=36.5u l=36.5u
@@ -28,10 +29,11 @@ xadcn outn 0 cap_cmim w=36.5u l=36.5u
 .include $ROOT/benches/power_down.inc
 
 .control
-save vdd#branch outp outn
+save vdd#branch vddd#branch outp outn
 tran 10u 20m 0 20u
 meas tran iavg avg vdd#branch from=15m to=20m
-let idd_ua = -iavg*1e6
+meas tran ilogic avg vddd#branch from=15m to=20m
+let idd_ua = -(iavg+ilogic)*1e6
 print idd_ua
 .endc
 .end

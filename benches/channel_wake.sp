@@ -1,5 +1,6 @@
 channel_wake: settling from the enable edge with 0.4 V differential dc at the input
 .include $ROOT/cells/channel.spice
+.include $ROOT/benches/code.inc
 
 * supply, references and enable edge at 100 us
 vdd vdd 0 {vdd}
@@ -17,7 +18,7 @@ vin sn 0 {vicm-0.2}
 rsp sp inp 10k
 rsn sn inn 10k
 
-xdut inp inn vcm en outp outn vdd vdd 0 channel
+xdut inp inn vcm en code0 code1 code2 code3 code4 code5 outp outn vdd vddd vdd 0 channel
 
 * adc sampling capacitors
 xadcp outp 0 cap_cmim w=36.5u l=36.5u

@@ -1,5 +1,6 @@
 clamp: vadc and vcm lost together under a running channel, overloaded and with 0.4 V dc in
 .include $ROOT/cells/channel.spice
+.include $ROOT/benches/code.inc
 
 * supply and enable edge at 100 us
 vdd vdd 0 {vdd}
@@ -26,7 +27,7 @@ vin sn 0 pwl(0 {vcm-0.2} 3m {vcm-0.2} 3.01m {vcm-0.2-overload*(vcm-0.2)})
 rsp sp inp 10k
 rsn sn inn 10k
 
-xdut inp inn vcm en outp outn vdd vadc 0 channel
+xdut inp inn vcm en code0 code1 code2 code3 code4 code5 outp outn vdd vddd vadc 0 channel
 
 * adc sampling capacitors
 xadcp outp 0 cap_cmim w=36.5u l=36.5u

@@ -1,6 +1,7 @@
 cmfb_loop: loop gain and enable transient of both common-mode loops
 * written out by tools/open_loops.py from cells/channel.spice (make loops)
 .include $ROOT/build/loops/channel_open.spice
+.include $ROOT/benches/code.inc
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -17,7 +18,7 @@ rsp vcmsrc inp 10k
 rsn vcmsrc inn 10k
 
 * the channel with both loops cut between each cmfb and its loads
-xdut inp inn vcm en outp outn vdd vdd 0 fb1 trim1 fb2 trim2 channel_open
+xdut inp inn vcm en code0 code1 code2 code3 code4 code5 outp outn vdd vddd vdd 0 fb1 trim1 fb2 trim2 channel_open
 
 * loop probes in the cuts
 vprobe1 trim1 fb1 dc 0 ac 0

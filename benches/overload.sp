@@ -1,5 +1,6 @@
 overload: inputs driven to the rails for 20 ms after wake-up, then released to 0.1 V differential
 .include $ROOT/cells/channel.spice
+.include $ROOT/benches/code.inc
 
 * supply, references and enable edge at 100 us
 vdd vdd 0 {vdd}
@@ -16,7 +17,7 @@ vin sn 0 pwl(0 {vcm-0.05} 10m {vcm-0.05} 10.01m 0 30m 0 30.01m {vcm-0.05})
 rsp sp inp 10k
 rsn sn inn 10k
 
-xdut inp inn vcm en outp outn vdd vdd 0 channel
+xdut inp inn vcm en code0 code1 code2 code3 code4 code5 outp outn vdd vddd vdd 0 channel
 
 * adc sampling capacitors
 xadcp outp 0 cap_cmim w=36.5u l=36.5u

@@ -47,12 +47,25 @@ def ota_dc(folder, start=GM_START):
     return found
 
 
-def channel_ac(folder):
-    _, columns = measure.read_wrdata(folder / "channel_ac.dat")
+def response(record):
+    """Cutoff, peaking and low-frequency gain of one AC record."""
+    _, columns = measure.read_wrdata(record)
     frequency = next(iter(columns.values())).real
     gain = measure.column(columns, "gain")
     corner, peaking = measure.cutoff(frequency, gain)
-    return [("cutoff_hz", corner), ("peaking_db", peaking), ("dc_gain_db", float(gain[0]))]
+    return corner, peaking, float(gain[0])
+
+
+def channel_ac(folder):
+    """The response at the default code 32, and at codes 0 and 63 against it."""
+    corner, peaking, gain = response(folder / "channel_ac.dat")
+    found = [("cutoff_hz", corner), ("peaking_db", peaking), ("dc_gain_db", gain)]
+    ends = {code: response(folder / f"channel_ac_code{code}.dat") for code in (0, 63)}
+    for code, (end_corner, end_peaking, end_gain) in ends.items():
+        found += [(f"cutoff_code{code}_hz", end_corner), (f"peaking_code{code}_db", end_peaking),
+                  (f"gain_gap_code{code}_db", end_gain - gain)]
+    found += [("range_low", ends[0][0] / corner), ("range_high", corner / ends[63][0])]
+    return found
 
 
 def channel_thd(folder):

@@ -1,5 +1,6 @@
 stacks: gm/id of the tail and load stacks at the working point of the channel
 .include $ROOT/cells/channel.spice
+.include $ROOT/benches/code.inc
 
 * supply, references and enable
 vdd vdd 0 {vdd}
@@ -13,7 +14,7 @@ ren ensrc en 10k
 rsp vcmsrc inp 10k
 rsn vcmsrc inn 10k
 
-xdut inp inn vcm en outp outn vdd vdd 0 channel
+xdut inp inn vcm en code0 code1 code2 code3 code4 code5 outp outn vdd vddd vdd 0 channel
 
 * adc sampling capacitors
 xadcp outp 0 cap_cmim w=36.5u l=36.5u

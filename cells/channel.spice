@@ -1,9 +1,17 @@
 * channel: hand-written top level, included by every deck
-.subckt channel inp inn vcm en outp outn vdd vadc vss
+.subckt channel inp inn vcm en code0 code1 code2 code3 code4 code5 outp outn vdd vddd vadc vss
 
 * enable and bias
 xenable en enb enbuf vdd vss enable
 xbias enbuf enb vbp vbn vdd vss bias
+
+* cutoff code to vdd levels, held at code 32 in power-down
+xlu0 code0 enbuf enb vss s0 sb0 vddd vdd vss level_up
+xlu1 code1 enbuf enb vss s1 sb1 vddd vdd vss level_up
+xlu2 code2 enbuf enb vss s2 sb2 vddd vdd vss level_up
+xlu3 code3 enbuf enb vss s3 sb3 vddd vdd vss level_up
+xlu4 code4 enbuf enb vss s4 sb4 vddd vdd vss level_up
+xlu5 code5 enbuf vss enb s5 sb5 vddd vdd vss level_up
 
 * ota 1, input onto node 1
 xota1 inp inn v1p v1n vbp vbn vcmfb1 vdd vss ota_in
@@ -21,11 +29,11 @@ xota2 v1p v1n outp outn vbp vbn vcmfb2 vdd vss ota
 xcmfb1 v1p v1n vcm vcmfb1 vbp enb vdd vss cmfb
 xcmfb2 outp outn vcm vcmfb2 vbp enb vdd vss cmfb
 
-* node 1, 36 pF floating and 7.7 pF grounded a side
-xc1 v1p v1n vss cap_array1
+* node 1, 37.3 pF floating at code 32 and 7.7 pF grounded a side
+xc1 v1p v1n s0 s1 s2 s3 s4 s5 sb0 sb1 sb2 sb3 sb4 sb5 vss cap_array1
 
-* node 2, 55 pF floating and 1.9 pF grounded a side
-xc2 outp outn vss cap_array2
+* node 2, 55.8 pF floating at code 32 and 1.9 pF grounded a side
+xc2 outp outn s0 s1 s2 s3 s4 s5 sb0 sb1 sb2 sb3 sb4 sb5 vss cap_array2
 
 * output protection
 xclamp outp outn vadc vss clamp
@@ -39,4 +47,16 @@ xw1p v1p vss cparasitic c=100f
 xw1n v1n vss cparasitic c=100f
 xwop outp vss cparasitic c=150f
 xwon outn vss cparasitic c=150f
+xws0 s0 vss cparasitic c=60f
+xws1 s1 vss cparasitic c=60f
+xws2 s2 vss cparasitic c=60f
+xws3 s3 vss cparasitic c=60f
+xws4 s4 vss cparasitic c=60f
+xws5 s5 vss cparasitic c=60f
+xwsb0 sb0 vss cparasitic c=60f
+xwsb1 sb1 vss cparasitic c=60f
+xwsb2 sb2 vss cparasitic c=60f
+xwsb3 sb3 vss cparasitic c=60f
+xwsb4 sb4 vss cparasitic c=60f
+xwsb5 sb5 vss cparasitic c=60f
 .ends channel

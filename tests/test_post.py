@@ -301,14 +301,49 @@ def test_clamp_garbled_record_fails(tmp_path, garbled):
 
 # channel_ac
 
-def test_channel_ac_first_order(tmp_path):
+def write_channel_ac(folder, corners, gains=(0.0, 0.0, 0.0), q=(0.7071, 0.7071, 0.7071)):
+    """Second-order responses at codes 32, 0 and 63."""
     frequency = np.logspace(0, 5, 251)
-    gain = -10 * np.log10(1 + (frequency / 300.0) ** 2)
-    write_wrdata(tmp_path / "channel_ac.dat", ["frequency", "gain"], [frequency, gain])
+    names = ("channel_ac.dat", "channel_ac_code0.dat", "channel_ac_code63.dat")
+    for name, corner, gain, quality in zip(names, corners, gains, q):
+        x = frequency / corner
+        response = gain - 10 * np.log10((1 - x ** 2) ** 2 + (x / quality) ** 2)
+        write_wrdata(folder / name, ["frequency", "gain"], [frequency, response])
+
+
+def test_channel_ac_known_answer(tmp_path):
+    write_channel_ac(tmp_path, (300.0, 570.0, 200.0), gains=(-0.4, -0.35, -0.5))
     code, figures = run_post("channel_ac", tmp_path)
     assert code == 0
     assert figures["cutoff_hz"] == [pytest.approx(300.0, rel=0.01)]
-    assert figures["peaking_db"] == [pytest.approx(0.0, abs=1e-6)]
+    assert figures["peaking_db"] == [pytest.approx(0.0, abs=1e-3)]
+    assert figures["cutoff_code0_hz"] == [pytest.approx(570.0, rel=0.01)]
+    assert figures["cutoff_code63_hz"] == [pytest.approx(200.0, rel=0.01)]
+    assert figures["gain_gap_code0_db"] == [pytest.approx(0.05, abs=1e-3)]
+    assert figures["gain_gap_code63_db"] == [pytest.approx(-0.1, abs=1e-3)]
+    assert figures["range_low"] == [pytest.approx(1.9, rel=0.01)]
+    assert figures["range_high"] == [pytest.approx(1.5, rel=0.01)]
+
+
+def test_channel_ac_peaking_at_each_end(tmp_path):
+    # q of 1 peaks 1.25 dB
+    write_channel_ac(tmp_path, (300.0, 570.0, 200.0), q=(0.7071, 1.0, 0.7071))
+    _, figures = run_post("channel_ac", tmp_path)
+    assert figures["peaking_code0_db"] == [pytest.approx(1.25, abs=0.02)]
+    assert figures["peaking_code63_db"] == [pytest.approx(0.0, abs=1e-3)]
+    write_channel_ac(tmp_path, (300.0, 570.0, 200.0), q=(0.7071, 0.7071, 1.0))
+    _, figures = run_post("channel_ac", tmp_path)
+    assert figures["peaking_code0_db"] == [pytest.approx(0.0, abs=1e-3)]
+    assert figures["peaking_code63_db"] == [pytest.approx(1.25, abs=0.02)]
+
+
+@pytest.mark.parametrize("missing", ["channel_ac_code0.dat", "channel_ac_code63.dat"])
+def test_channel_ac_missing_end_fails(tmp_path, missing):
+    write_channel_ac(tmp_path, (300.0, 570.0, 200.0))
+    (tmp_path / missing).unlink()
+    code, figures = run_post("channel_ac", tmp_path)
+    assert code != 0
+    assert figures == {}
 
 
 # bad records

@@ -48,58 +48,10 @@ op
 let cm1_op_v = (v(xdut.v1p)+v(xdut.v1n))/2
 let cm2_op_v = (v(outp)+v(outn))/2
 print cm1_op_v cm2_op_v
+let vlogic = v(vddd)
+set logic = $&vlogic
 
-* loop 1, voltage then current injection
-* middlebrook's combination t = (tv ti - 1)/(tv + ti + 2), with the voltage runs in plots ac1 and ac3
-save fb1 trim1 fb2 trim2 vprobe1#branch vprobe2#branch
-alter @vprobe1[acmag] = 1
-ac dec 20 0.1 10meg
-let tv1 = -v(fb1)/v(trim1)
-alter @vprobe1[acmag] = 0
-alter @iprobe1[acmag] = 1
-ac dec 20 0.1 10meg
-alter @iprobe1[acmag] = 0
-let il1 = -i(vprobe1)
-let ti1 = (1 - il1)/il1
-let t1 = (ac1.tv1*ti1 - 1)/(ac1.tv1 + ti1 + 2)
-let t1db = db(t1)
-let t1ph = cph(t1)*180/pi
-let loop1_dc_db = t1db[0]
-print loop1_dc_db
-if (t1db[0] gt 0) and (vecmin(t1db) lt 0)
-  meas ac ugf1_hz when t1db=0 fall=1
-  meas ac phase1 find t1ph when t1db=0 fall=1
-  let pm1_deg = 180 + phase1
-  print ugf1_hz pm1_deg
-else
-  echo "loop 1 has no unity-gain crossing"
-end
-
-* loop 2
-alter @vprobe2[acmag] = 1
-ac dec 20 0.1 10meg
-let tv2 = -v(fb2)/v(trim2)
-alter @vprobe2[acmag] = 0
-alter @iprobe2[acmag] = 1
-ac dec 20 0.1 10meg
-alter @iprobe2[acmag] = 0
-let il2 = -i(vprobe2)
-let ti2 = (1 - il2)/il2
-let t2 = (ac3.tv2*ti2 - 1)/(ac3.tv2 + ti2 + 2)
-let t2db = db(t2)
-let t2ph = cph(t2)*180/pi
-let loop2_dc_db = t2db[0]
-print loop2_dc_db
-if (t2db[0] gt 0) and (vecmin(t2db) lt 0)
-  meas ac ugf2_hz when t2db=0 fall=1
-  meas ac phase2 find t2ph when t2db=0 fall=1
-  let pm2_deg = 180 + phase2
-  print ugf2_hz pm2_deg
-else
-  echo "loop 2 has no unity-gain crossing"
-end
-
-* enable edge
+* enable edge at code 32
 save xdut.v1p xdut.v1n outp outn vcm
 tran 0.5u 1.5m
 let cm1 = (v(xdut.v1p)+v(xdut.v1n))/2
@@ -114,5 +66,83 @@ let cm2_offset_mv = (cm2_v - vcm_v)*1000
 let overshoot1_mv = (cm1_peak_v - cm1_v)*1000
 let overshoot2_mv = (cm2_peak_v - cm2_v)*1000
 print cm1_offset_mv cm2_offset_mv overshoot1_mv overshoot2_mv
+
+* both loops at code 32, then with every bank off and every bank on, where
+* the node capacitance and with it the dominant pole is least and most
+save fb1 trim1 fb2 trim2 vprobe1#branch vprobe2#branch
+foreach code 32 0 63
+  set tag = ""
+  if $code = 0
+    set tag = "_code0"
+    alter vcode0 dc = 0
+    alter vcode1 dc = 0
+    alter vcode2 dc = 0
+    alter vcode3 dc = 0
+    alter vcode4 dc = 0
+    alter vcode5 dc = 0
+  end
+  if $code = 63
+    set tag = "_code63"
+    alter vcode0 dc = $logic
+    alter vcode1 dc = $logic
+    alter vcode2 dc = $logic
+    alter vcode3 dc = $logic
+    alter vcode4 dc = $logic
+    alter vcode5 dc = $logic
+  end
+
+  * loop 1, voltage then current injection
+  * middlebrook's combination t = (tv ti - 1)/(tv + ti + 2)
+  alter @vprobe1[acmag] = 1
+  ac dec 20 0.1 10meg
+  set voltage = $curplot
+  let tv1 = -v(fb1)/v(trim1)
+  alter @vprobe1[acmag] = 0
+  alter @iprobe1[acmag] = 1
+  ac dec 20 0.1 10meg
+  alter @iprobe1[acmag] = 0
+  let il1 = -i(vprobe1)
+  let ti1 = (1 - il1)/il1
+  let t1 = ({$voltage}.tv1*ti1 - 1)/({$voltage}.tv1 + ti1 + 2)
+  let t1db = db(t1)
+  let t1ph = cph(t1)*180/pi
+  let loop1_dc_db = t1db[0]
+  echo "loop1{$tag}_dc_db = $&loop1_dc_db"
+  if (t1db[0] gt 0) and (vecmin(t1db) lt 0)
+    meas ac ugf1_hz when t1db=0 fall=1
+    meas ac phase1 find t1ph when t1db=0 fall=1
+    let pm1_deg = 180 + phase1
+    echo "ugf1{$tag}_hz = $&ugf1_hz"
+    echo "pm1{$tag}_deg = $&pm1_deg"
+  else
+    echo "loop 1 has no unity-gain crossing at code $code"
+  end
+
+  * loop 2
+  alter @vprobe2[acmag] = 1
+  ac dec 20 0.1 10meg
+  set voltage = $curplot
+  let tv2 = -v(fb2)/v(trim2)
+  alter @vprobe2[acmag] = 0
+  alter @iprobe2[acmag] = 1
+  ac dec 20 0.1 10meg
+  alter @iprobe2[acmag] = 0
+  let il2 = -i(vprobe2)
+  let ti2 = (1 - il2)/il2
+  let t2 = ({$voltage}.tv2*ti2 - 1)/({$voltage}.tv2 + ti2 + 2)
+  let t2db = db(t2)
+  let t2ph = cph(t2)*180/pi
+  let loop2_dc_db = t2db[0]
+  echo "loop2{$tag}_dc_db = $&loop2_dc_db"
+  if (t2db[0] gt 0) and (vecmin(t2db) lt 0)
+    meas ac ugf2_hz when t2db=0 fall=1
+    meas ac phase2 find t2ph when t2db=0 fall=1
+    let pm2_deg = 180 + phase2
+    echo "ugf2{$tag}_hz = $&ugf2_hz"
+    echo "pm2{$tag}_deg = $&pm2_deg"
+  else
+    echo "loop 2 has no unity-gain crossing at code $code"
+  end
+end
 .endc
 .end

@@ -43,6 +43,12 @@ SETTLE = 0.02
 STEP = 10e-6
 FULL_SCALE = 1.0
 HIGHEST_TONE = 4000.0
+# the default code's cutoff, and both ends of the code, from the AC bench
+CUTOFFS = {
+    "cutoff_hz": "cutoff_error_pct",
+    "cutoff_code0_hz": "cutoff_error_code0_pct",
+    "cutoff_code63_hz": "cutoff_error_code63_pct",
+}
 
 class RunError(Exception):
     pass
@@ -77,6 +83,8 @@ def swap_channel(text, includes, top):
         if re.match(r"(?i)^\.include\s+\S*cells/channel\.spice", line):
             out += [f'.include "{path}"' for path in includes]
             continue
+        # signoff fills in $ROOT only in the decks it runs itself
+        line = line.replace("$ROOT", str(ROOT))
         fields = line.split()
         if fields and fields[0].lower() == "xdut" and fields[-1] == "channel":
             line = " ".join(fields[:-1] + [top])
@@ -227,9 +235,11 @@ def main():
 
         if arguments.transistors:
             transistor_includes = [header, netlist, str(CHANNEL)]
-            reference = response(bench, transistor_includes, "channel", folder / "transistor_ac")["cutoff_hz"]
-            print(f"transistor_cutoff_hz = {reference:.3f}")
-            print(f"cutoff_error_pct = {abs(corner - reference) / reference * 100:.3f}")
+            reference = response(bench, transistor_includes, "channel", folder / "transistor_ac")
+            for cutoff, error_name in CUTOFFS.items():
+                error = abs(modelled_ac[cutoff] - reference[cutoff]) / reference[cutoff] * 100
+                print(f"transistor_{cutoff} = {reference[cutoff]:.3f}")
+                print(f"{error_name} = {error:.3f}")
 
         parameters = fit.card_parameters(cards.read_text(), "ota_in")
         rows = []

@@ -71,3 +71,21 @@ def test_extremes_either_order():
 def test_too_few_samples_fail():
     with pytest.raises(mismatch.SampleError):
         mismatch.statistics([1.0, 2.0, 3.0])
+
+
+def test_table_has_both_ends_of_the_code():
+    samples = [{"offset_mv": 3.0 * sign, "cutoff_hz": 290.0 + sign, "cm_out_v": 1.48} for sign in (1, -1)] * 15
+    ends = {0: [{"offset_mv": 6.0 * sign} for sign in (1, -1)] * 15,
+            63: [{"offset_mv": 1.0 * sign} for sign in (1, -1)] * 15}
+    lines = mismatch.table(samples, ends)
+    rows = {lines[index].split("- ", 1)[1]: lines[index + 3].split("- ", 1)[1]
+            for index, line in enumerate(lines) if line.startswith("   * - ") and "figure" not in line}
+    assert float(rows["offset (mV)"]) == pytest.approx(3.0 * (30 / 29) ** 0.5, rel=1e-3)
+    assert float(rows["offset at code 0 (mV)"]) == pytest.approx(6.0 * (30 / 29) ** 0.5, rel=1e-3)
+    assert float(rows["offset at code 63 (mV)"]) == pytest.approx(1.0 * (30 / 29) ** 0.5, rel=1e-3)
+
+
+def test_table_with_too_few_end_samples_fails():
+    samples = [{"offset_mv": 1.0, "cutoff_hz": 290.0, "cm_out_v": 1.48}] * 30
+    with pytest.raises(mismatch.SampleError):
+        mismatch.table(samples, {0: [{"offset_mv": 1.0}] * 5})

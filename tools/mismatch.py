@@ -3,9 +3,10 @@
 
     python3 tools/mismatch.py
 
-Runs channel_offset with 200 fixed-seed samples through signoff sim, reads the
-figures each sample printed, and writes their statistics into the table
-between the markers of doc/design.rst.
+Runs channel_offset with 200 fixed-seed samples through signoff sim at the
+default code, and with 30 at each end of the code, reads the figures each
+sample printed, and writes their statistics into the table between the
+markers of doc/design.rst.
 """
 
 import math
@@ -20,6 +21,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/channel.toml"
 BENCH = "channel_offset"
 SAMPLES = 200
+# the offset at both ends of the code, once
+END_CODES = (0, 63)
+END_SAMPLES = 30
 FOLDER = ROOT / "build" / "mismatch"
 DOC = ROOT / "doc" / "design.rst"
 START = ".. mismatch table start"
@@ -78,14 +82,19 @@ def statistics(values):
             "min": min(values), "max": max(values)}
 
 
-def table(samples):
+def table(samples, ends):
+    """Statistics of every figure at the default code, and of the offset at
+    each end of the code; ends maps a code to its samples."""
     out = [".. list-table::", "   :header-rows: 1", "",
-           "   * - figure", "     - mean", "     - sigma", "     - sigma, 95% interval",
+           "   * - figure", "     - samples", "     - mean", "     - sigma", "     - sigma, 95% interval",
            "     - lowest", "     - highest"]
-    for name, label, unit in FIGURES:
-        stats = statistics([sample[name] for sample in samples])
-        out += [f"   * - {label} ({unit})", f"     - {stats['mean']:.4g}", f"     - {stats['sigma']:.4g}",
-                f"     - {stats['low']:.4g} to {stats['high']:.4g}",
+    groups = [(f"{label} ({unit})", [sample[name] for sample in samples]) for name, label, unit in FIGURES]
+    groups += [(f"offset at code {code} (mV)", [sample["offset_mv"] for sample in found])
+               for code, found in ends.items()]
+    for label, values in groups:
+        stats = statistics(values)
+        out += [f"   * - {label}", f"     - {stats['count']}", f"     - {stats['mean']:.4g}",
+                f"     - {stats['sigma']:.4g}", f"     - {stats['low']:.4g} to {stats['high']:.4g}",
                 f"     - {stats['min']:.4g}", f"     - {stats['max']:.4g}"]
     return out
 
@@ -94,16 +103,30 @@ def write(doc, lines):
     replace_between(doc, START, END, lines, SampleError)
 
 
-def main():
-    result = subprocess.run(
-        ["signoff", "sim", CONFIG, BENCH, "--corner", "tt", "--samples", str(SAMPLES),
-         "--out", str(FOLDER)], cwd=ROOT, capture_output=True, text=True)
+def sample(config, count, folder, at=None):
+    """Runs channel_offset with count samples at tt and returns their run folders' parent."""
+    command = ["signoff", "sim", config, BENCH, "--corner", "tt", "--samples", str(count), "--out", str(folder)]
+    if at:
+        command += ["--at", at]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(result.stdout + result.stderr, end="")
-    if result.returncode:
-        return result.returncode
-    runs = FOLDER / "spec" / BENCH
+    return result.returncode, folder / "spec" / BENCH
+
+
+def main():
+    code, runs = sample(CONFIG, SAMPLES, FOLDER)
+    if code:
+        return code
     samples = [read_sample(runs / f"tt_sample_{index}" / "run.log") for index in range(1, SAMPLES + 1)]
-    lines = table(samples)
+
+    at = "code=" + ",".join(str(end) for end in END_CODES)
+    code, runs = sample(CONFIG, END_SAMPLES, FOLDER.with_name("mismatch_ends"), at)
+    if code:
+        return code
+    ends = {end: [read_sample(runs / f"tt_code_{end:.1f}_sample_{index}" / "run.log")
+                  for index in range(1, END_SAMPLES + 1)] for end in END_CODES}
+
+    lines = table(samples, ends)
     write(DOC, lines)
     print("\n".join(lines))
     return 0

@@ -39,7 +39,7 @@ main: check-cells layout osdi loops
 main-%: osdi
 	signoff sim signoff/channel.toml $* --corner tt --out build/main/$*
 
-# the drawn ota, ota_in, integrator arrays, cmfb, enable, bias and clamp; the
+# the drawn ota, ota_in, integrator arrays, cmfb, enable, level_up, bias and clamp; the
 # scripts need KLayout's Python, and the clamp's own extraction KLayout and Magic
 layout:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it must name a Python that imports klayout"; exit 1; }
@@ -47,6 +47,7 @@ layout:
 	$(PYTHON_EXE) layout/caps.py
 	$(PYTHON_EXE) layout/cmfb.py
 	$(PYTHON_EXE) layout/enable.py
+	$(PYTHON_EXE) layout/level_up.py
 	$(PYTHON_EXE) layout/bias.py
 	$(PYTHON_EXE) layout/clamp.py
 	$(PYTHON) layout/extract_clamp.py

@@ -1,12 +1,8 @@
 """Draws level_up from the kit's PCells with the sizes of cells/level_up.spice.
 
-The latch is two mirrored halves about a vertical axis, o on the left and ob
-on the right, with the input inverter on the axis. Each half has, from the
-axis outwards, its latch inverter (keeper below, pull-up above), the input
-stack (enable device below, input device above) and the default device (rst
-on the left, set on the right). Every net has a written Metal2 track in the
-channel between the nmos and pmos rows, reached by Metal1 lines; o and ob
-take two neighbouring tracks, since each crosses to the other half's gates.
+The latch is drawn as two mirrored halves about the input inverter, o on the
+left and ob on the right. Every net has a written Metal2 track between the
+nmos and pmos rows; o and ob need two, since each crosses to the other half.
 """
 
 import sys
@@ -105,7 +101,7 @@ def draw():
     params = sizes()
     height = {name: um(values["l"]) + 0.68 for name, values in params.items()}
     width = {name: um(values["w"]) for name, values in params.items()}
-    left, right = HALVES[-1], HALVES[1]
+    left = HALVES[-1]
 
     # places from the axis: latch inverter, input stack, default device
     stack_inner = LATCH + width[left["keeper"]] / 2 + 2.0

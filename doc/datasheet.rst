@@ -61,12 +61,20 @@ Ports
      - input
      - high enables, CMOS levels of vdd; must be low whenever vadc or vcm is
        absent
+   * - code0 to code5
+     - input
+     - cutoff code, CMOS levels of vddd, code5 the most significant bit;
+       code 32 is the default and the untrimmed response, and the channel
+       runs at code 32 while en is low and whenever vddd is absent
    * - outp, outn
      - output
      - differential output at the vcm common mode, for the ADC's 2 pF a side
    * - vdd, vss
      - supply
      - 3.0 to 3.6 V, 0 V
+   * - vddd
+     - supply
+     - the chip's logic supply, 1.08 to 1.32 V, for the code inputs only
 
 Operating conditions
 --------------------
@@ -78,6 +86,8 @@ Operating conditions
      - range
    * - supply
      - 3.0 to 3.6 V
+   * - logic supply
+     - 1.08 to 1.32 V, or absent
    * - temperature
      - 0 to 70 C
    * - input common mode
@@ -88,9 +98,11 @@ Operating conditions
    * - load
      - the ADC's sampling capacitors, 2 pF a side, switched at up to 4 kS/s
 
-The corners are tt (typical, 3.3 V, 27 C), slow (ss transistors, wcs
-passives, 3.0 V, 0 C) and fast (ff transistors, bcs passives, 3.6 V, 70 C).
-Sign-off also judges ss_bcs (ss transistors, bcs passives, 3.0 V, 0 C).
+The corners are tt (typical, 3.3 V, 27 C, vddd 1.2 V), slow (ss transistors,
+wcs passives, 3.0 V, 0 C, vddd 1.08 V) and fast (ff transistors, bcs
+passives, 3.6 V, 70 C, vddd 1.32 V). Sign-off also judges ss_bcs (ss
+transistors, bcs passives, 3.0 V, 0 C, vddd 1.08 V). Every figure is at
+code 32 unless it names another code.
 
 Characteristics
 ---------------

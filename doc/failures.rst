@@ -334,3 +334,31 @@ as in the channel, and ramps the input from -0.8 to 0.8 V at 0.1 V/ms;
 post.py takes gm on a 5 mV grid from the output currents of the ramp. The
 linear range is within 0.1% of the dc sweep's where that one held (1.2378
 against 1.238 V at tt, 1.124 V at fast), and a run takes 100 s at slow.
+
+A level shifter whose low side floats without vddd
+---------------------------------------------------
+
+The first level_up was a pair of cross-coupled PMOS pull-ups over two input
+pull-downs. With vddd at 0 V and en high, nothing drove its low output, which
+only leakage held. From a state set in power-down it drifted to 0.107 V after
+5 s at tt and 24 mV at fast (benches/level_up.sp, schematic). Two weak NMOS
+keepers (0.3/4 um) now make the latch two cross-coupled inverters, and the
+held low output stays within 1e-6 of vdd.
+
+Narrow pull-ups that lost the ratio at 1.08 V
+---------------------------------------------
+
+With the keepers added and pull-ups of 0.3/3 um, level_up flipped at ss,
+0 C and 3.6 V only down to a vddd of 1.0 V, 0.08 V short of its lowest 1.08 V
+(a scratch sweep of vddd, schematic). A 0.3 um wide hv PMOS carries about 35%
+of a 1 um device's current, not 30%. The pull-ups are now 0.3/10 um and the
+input pull-downs 4/1 um, and the latch flips down to 0.80 V at ss, 0 C at
+3.0 and 3.6 V.
+
+Short devices that leaked in the level shifter
+----------------------------------------------
+
+The first sized level_up leaked 55 pA a cell at fast and 70 C, most of it
+subthreshold current through the 0.45 um input and reset devices
+(benches/level_up.sp, schematic). Those devices are now 1 to 2 um long, and a
+cell leaks 4 to 6.5 pA there.

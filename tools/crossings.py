@@ -3,7 +3,7 @@
 
     python3 tools/crossings.py
 
-Runs `signoff sim crossings/channel.toml BENCH --corner CORNER` for every pair,
+Runs `signoff sim crossings/CONFIG.toml BENCH --corner CORNER` for every pair,
 four at a time, and copies the figures and row verdicts that signoff prints
 into the table between the markers of doc/design.rst. A run that prints no
 figures is written into the table as such, and the command then exits
@@ -24,17 +24,21 @@ DOC = ROOT / "doc" / "design.rst"
 START = ".. crossings table start"
 END = ".. crossings table end"
 
-BENCHES = ("ota_dc", "channel_ac", "cmfb_loop", "bias_start", "channel_wake")
+BENCHES = ("ota_dc", "channel_ac", "cmfb_loop", "bias_start", "channel_wake", "trim", "level_up")
+# benches of a block with a configuration of its own
+CONFIGS = {"level_up": "crossings/level_up.toml"}
 CORNERS = ("slow", "fast_3v0", "ff_wcs", "ss_bcs", "tt_wcs_cold", "ff_bcs_cold")
 JOBS = 4
 
 # the figures each bench contributes to the table
 SHOWN = {
     "ota_dc": ("linear_range_v",),
-    "channel_ac": ("cutoff_hz", "peaking_db"),
+    "channel_ac": ("cutoff_hz", "peaking_db", "range_low", "range_high"),
     "cmfb_loop": ("pm1_deg", "pm2_deg"),
     "bias_start": ("start_us", "final_na"),
     "channel_wake": ("wake_ms", "final_cm_v", "final_vdiff_v"),
+    "trim": ("code", "trimmed_error_pct", "max_step_pct", "default_code"),
+    "level_up": ("rise_delay_ns", "fall_delay_ns", "held_high_frac", "held_low_frac"),
 }
 
 FIGURE = re.compile(r"^(?P<name>[A-Za-z_][\w.]*)=(?P<value>[-+0-9.eE]+|nan|inf)$")
@@ -83,7 +87,8 @@ def simulate(config, bench, corner, folder, at=None):
 
 
 def run(bench, corner):
-    return (bench, corner, *simulate(CONFIG, bench, corner, ROOT / "build" / "crossings" / f"{bench}_{corner}"))
+    config = CONFIGS.get(bench, CONFIG)
+    return (bench, corner, *simulate(config, bench, corner, ROOT / "build" / "crossings" / f"{bench}_{corner}"))
 
 
 def cell(shown_names, figures, rows, error):

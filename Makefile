@@ -8,6 +8,7 @@ all: cells
 
 cells:
 	$(PYTHON) cells/gen_ota.py
+	$(PYTHON) cells/gen_caps.py
 
 # the Verilog-A OTA, which every channel run loads
 OSDI := build/osdi/ota.osdi
@@ -28,7 +29,7 @@ $(LOOPS): cells/channel.spice tools/open_loops.py
 
 # generated netlists must match their generator
 check-cells: cells
-	git diff --exit-code -- cells/ota.spice cells/ota_in.spice
+	git diff --exit-code -- cells/ota.spice cells/ota_in.spice cells/cap_array1.spice cells/cap_array2.spice
 
 MAIN_BENCHES := channel_ac channel_tran channel_supply
 

@@ -1,4 +1,4 @@
-"""Draws enable, its two inverters, from the kit's PCells with the sizes of cells/enable.spice."""
+"""Draws enable, its three inverters, from the kit's PCells with the sizes of cells/enable.spice."""
 
 import sys
 
@@ -7,12 +7,12 @@ import views
 
 NAME = "enable"
 # each inverter a column, nmos below, pmos above, from left to right in signal order
-COLUMNS = (("xn1", "xp1"), ("xn2", "xp2"))
+COLUMNS = (("xn1", "xp1"), ("xn2", "xp2"), ("xn3", "xp3"))
 
 RAIL = 0.6         # height of the tie strips
 ROW_N = 2.6        # bottom of the nmos actives, clear of the ptap strip
 ROW_GAP = 3.0      # from the tallest nmos to the pmos, room for the enb track
-COLUMN = 4.5       # from one inverter's nmos to the next one's
+COLUMN = 6.0       # from one inverter's nmos to the next one's
 GATE_REACH = 1.2   # from a device's active to its gate contact
 
 
@@ -33,8 +33,9 @@ def sizes():
         columns.append({"in": gn, "out": dn,
                         "n": {key: str(value) for key, value in devices[nmos].params.items()},
                         "p": {key: str(value) for key, value in devices[pmos].params.items()}})
-    if columns[0]["out"] != columns[1]["in"]:
-        sys.exit(f"{NAME}: the first inverter does not drive the second")
+    for driver, load in zip(columns, columns[1:]):
+        if driver["out"] != load["in"]:
+            sys.exit(f"{NAME}: {driver['out']} does not drive the next inverter")
     return columns
 
 
@@ -81,11 +82,11 @@ def draw():
     for line in lines:
         drawing.box("metal1", line["out"] - WIRE / 2, line["pmos_top"].bottom, line["out"] + WIRE / 2, tap_y + 0.5)
 
-    # the first output to the second input on a Metal2 track
-    first, second = lines
-    drawing.box("metal2", first["out"] - WIRE / 2, track - WIRE / 2, second["gate"] + WIRE / 2, track + WIRE / 2)
-    drawing.via1(first["out"], track)
-    drawing.via1(second["gate"], track)
+    # each output to the next input on one Metal2 track
+    for driver, load in zip(lines, lines[1:]):
+        drawing.box("metal2", driver["out"] - WIRE / 2, track - WIRE / 2, load["gate"] + WIRE / 2, track + WIRE / 2)
+        drawing.via1(driver["out"], track)
+        drawing.via1(load["gate"], track)
 
     # wells and thick oxide: one well over the pmos and the ntap strip, thick oxide over both rows
     well = (0.5 - 1.0, row_p - 0.62, right - 0.5 + 1.0, tap_y + 1.0 + 1.0)
@@ -97,9 +98,10 @@ def draw():
     drawing.box("metal1", -1.0, 0.15, right, 0.45)
 
     # ports on metal in the top cell
+    first, second, last = lines
     drawing.label("metal1_label", columns[0]["in"], first["gate"], first["n"]["activ"][-1].top)
-    drawing.label("metal2_label", columns[0]["out"], (first["out"] + second["gate"]) / 2, track)
-    drawing.label("metal1_label", columns[1]["out"], second["out"], track)
+    drawing.label("metal2_label", columns[1]["out"], (second["out"] + last["gate"]) / 2, track)
+    drawing.label("metal1_label", columns[2]["out"], last["out"], track)
     drawing.label("metal1_label", "vdd", right / 2, tap_y + 0.5)
     drawing.label("metal1_label", "vss", right / 2, 0.3)
     return drawing

@@ -17,22 +17,22 @@ HERE = Path(__file__).resolve().parent
 BITS = 6
 CMIM = 1.5e-3  # pF/um2, the kit's typical cap_cmim
 
-# the bank unit is 2.89% of node 1's and 2.84% of node 2's whole fixed
-# capacitance (array, cmfb sense, ota gates and drains, adc, wiring), so
+# the bank unit is 2.9% of its node's whole fixed capacitance (array, cmfb
+# sense, ota gates and drains, adc, wiring and the extracted plate fringe), so
 # f(32) / f(63) keeps 1.45 and a code step stays under 3%
 ARRAYS = {
     "cap_array1": {
         "node": "node 1",
-        "unit_pf": 0.6316,
+        "unit_pf": 0.6429,
         "fixed_units": 26,
-        "fixed_halves": True,
+        "fixed_halves": False,
         "grounded_pf": 7.67,
     },
     "cap_array2": {
         "node": "node 2",
-        "unit_pf": 0.872,
-        "fixed_units": 32,
-        "fixed_halves": False,
+        "unit_pf": 0.873,
+        "fixed_units": 30,
+        "fixed_halves": True,
         "grounded_pf": 1.91,
     },
 }

@@ -32,7 +32,7 @@ sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
 
 import fit  # noqa: E402
 import post  # noqa: E402
-from ngspice import SpiceError, run  # noqa: E402
+from ngspice import RunError, SpiceError, bench_circuit, control, run, swap_channel, write_table  # noqa: E402
 
 AC_BENCH = ROOT / "benches" / "channel_ac.sp"
 CHANNEL = ROOT / "cells" / "channel.spice"
@@ -43,10 +43,6 @@ SETTLE = 0.02
 STEP = 10e-6
 FULL_SCALE = 1.0
 HIGHEST_TONE = 4000.0
-
-class RunError(Exception):
-    pass
-
 
 # netlists
 
@@ -68,34 +64,6 @@ def modelled_channel(text):
     return "\n".join(lines) + "\n"
 
 
-def swap_channel(text, includes, top):
-    """benches/channel_ac.sp with the channel's include replaced by includes
-    and the channel instance on top."""
-    out = []
-    instances = 0
-    for line in text.splitlines():
-        if re.match(r"(?i)^\.include\s+\S*cells/channel\.spice", line):
-            out += [f'.include "{path}"' for path in includes]
-            continue
-        fields = line.split()
-        if fields and fields[0].lower() == "xdut" and fields[-1] == "channel":
-            line = " ".join(fields[:-1] + [top])
-            instances += 1
-        out.append(line)
-    if instances != 1:
-        raise RunError(f"{instances} channel instances in the AC bench, 1 expected")
-    return "\n".join(out) + "\n"
-
-
-def bench_circuit(text, includes, top):
-    """The circuit part of benches/channel_ac.sp, its title and everything
-    before .control, with the channel swapped as in swap_channel."""
-    head = text.split("\n.control", 1)[0]
-    if head == text:
-        raise RunError("the AC bench has no .control section")
-    return swap_channel(head, includes, top)
-
-
 def with_tone(circuit, amplitude, shift):
     """The sensor sources turned into a differential tone of amplitude Vpp
     about vicm plus shift."""
@@ -112,10 +80,6 @@ def with_tone(circuit, amplitude, shift):
     if found != 2:
         raise RunError(f"{found} sensor sources in the AC bench, 2 expected")
     return "\n".join(lines) + "\n"
-
-
-def control(*lines):
-    return "\n.control\nset wr_singlescale\nset wr_vecnames\n" + "\n".join(lines) + "\n.endc\n.end\n"
 
 
 # runs
@@ -171,13 +135,6 @@ def distortion(circuit, folder, name, amplitude, shift=0.0, periods=PERIODS, hig
     if highest:
         return measure.harmonic_levels_dbc(time, output, TONE, periods, highest), swing
     return measure.thd_dbc(time, output, TONE, periods), swing
-
-
-def write_table(path, header, rows):
-    with open(path, "w") as handle:
-        handle.write(",".join(header) + "\n")
-        for row in rows:
-            handle.write(",".join(f"{value:.6g}" for value in row) + "\n")
 
 
 def numbers(text):

@@ -1,4 +1,5 @@
-"""One batch ngspice run of a deck written into a folder, for the model's scripts."""
+"""Decks built from the channel's benches, and one batch ngspice run of a deck
+written into a folder, for the command benches."""
 
 import re
 import subprocess
@@ -7,6 +8,10 @@ FAILURES = re.compile(r"(?im)^\s*(error\b|.*simulation\(s\) aborted|.*timestep t
 
 
 class SpiceError(Exception):
+    pass
+
+
+class RunError(Exception):
     pass
 
 
@@ -25,3 +30,44 @@ def run(deck, folder, name):
         reason = failure.group(0).strip() if failure else f"exit status {done.returncode}"
         raise SpiceError(f"ngspice on {path.name}: {reason}, see {log}")
     return text
+
+
+# decks
+
+def swap_channel(text, includes, top):
+    """benches/channel_ac.sp with the channel's include replaced by includes
+    and the channel instance on top."""
+    out = []
+    instances = 0
+    for line in text.splitlines():
+        if re.match(r"(?i)^\.include\s+\S*cells/channel\.spice", line):
+            out += [f'.include "{path}"' for path in includes]
+            continue
+        fields = line.split()
+        if fields and fields[0].lower() == "xdut" and fields[-1] == "channel":
+            line = " ".join(fields[:-1] + [top])
+            instances += 1
+        out.append(line)
+    if instances != 1:
+        raise RunError(f"{instances} channel instances in the AC bench, 1 expected")
+    return "\n".join(out) + "\n"
+
+
+def bench_circuit(text, includes, top):
+    """The circuit part of benches/channel_ac.sp, its title and everything
+    before .control, with the channel swapped as in swap_channel."""
+    head = text.split("\n.control", 1)[0]
+    if head == text:
+        raise RunError("the AC bench has no .control section")
+    return swap_channel(head, includes, top)
+
+
+def control(*lines):
+    return "\n.control\nset wr_singlescale\nset wr_vecnames\n" + "\n".join(lines) + "\n.endc\n.end\n"
+
+
+def write_table(path, header, rows):
+    with open(path, "w") as handle:
+        handle.write(",".join(header) + "\n")
+        for row in rows:
+            handle.write(",".join(f"{value:.6g}" for value in row) + "\n")

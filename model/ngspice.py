@@ -3,6 +3,9 @@ written into a folder, for the command benches."""
 
 import re
 import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
 
 FAILURES = re.compile(r"(?im)^\s*(error\b|.*simulation\(s\) aborted|.*timestep too small|.*singular matrix)")
 
@@ -36,7 +39,11 @@ def run(deck, folder, name):
 
 def swap_channel(text, includes, top):
     """benches/channel_ac.sp with the channel's include replaced by includes
-    and the channel instance on top."""
+    and the channel instance on top.
+
+    $ROOT is written out as the project's root, as signoff does in a plain
+    deck, because a command bench's environment has no ROOT.
+    """
     out = []
     instances = 0
     for line in text.splitlines():
@@ -47,7 +54,7 @@ def swap_channel(text, includes, top):
         if fields and fields[0].lower() == "xdut" and fields[-1] == "channel":
             line = " ".join(fields[:-1] + [top])
             instances += 1
-        out.append(line)
+        out.append(line.replace("$ROOT", str(ROOT)))
     if instances != 1:
         raise RunError(f"{instances} channel instances in the AC bench, 1 expected")
     return "\n".join(out) + "\n"

@@ -304,6 +304,12 @@ def test_swap_channel_keeps_the_analyses():
     assert "xdut inp inn vcm en outp outn vdd vdd 0 channel_model" in deck and "$ROOT" not in deck
 
 
+def test_swap_channel_writes_out_the_root():
+    bench = BENCH.replace("vip sp", ".include $ROOT/benches/code.inc\nvip sp")
+    deck = channel.swap_channel(bench, ["/a/h.spice"], "channel_model")
+    assert f".include {ROOT}/benches/code.inc" in deck and "$ROOT" not in deck
+
+
 def test_bench_without_control_fails():
     with pytest.raises(channel.RunError, match="control"):
         channel.bench_circuit(BENCH.split(".control")[0], [], "channel_model")

@@ -205,6 +205,27 @@ def bias_start(folder, starts=(("a", 100e-6), ("b", 10e-6))):
     return found
 
 
+def code_step(folder, steps=((10e-3, 0), (25e-3, 63), (40e-3, 32))):
+    """Settling after each step of the code, (time, new code), up to the next
+    step or the end of the record, and the output common mode from the first
+    step on."""
+    _, time, plus, minus = outputs(folder / "code_step.dat")
+    difference = plus - minus
+    edges = [edge for edge, _ in steps]
+    if time[-1] <= edges[-1]:
+        raise ValueError("the record ends before the last step of the code")
+    found = []
+    ends = [np.searchsorted(time, edge) for edge in edges[1:]] + [time.size]
+    for (edge, code), end in zip(steps, ends):
+        window = slice(np.searchsorted(time, edge, side="right") - 1, end)
+        signals = [difference[window], plus[window], minus[window]]
+        found.append((f"settle_code{code}_ms", measure.settle_time(time[window], signals, edge, 0.01) * 1e3))
+    found.append(("settle_ms", max(value for _, value in found)))
+    common = (plus + minus)[time >= edges[0]] / 2
+    found += [("cm_low_v", float(np.min(common))), ("cm_high_v", float(np.max(common)))]
+    return found
+
+
 NOISE_BLOCKS = (
     ("ota1", "xdut.xota1."),
     ("otaq", "xdut.xotaq."),
@@ -360,6 +381,7 @@ BENCHES = {
     "bias_start": bias_start,
     "channel_noise": channel_noise,
     "clamp": clamp,
+    "code_step": code_step,
 }
 
 

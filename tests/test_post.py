@@ -530,3 +530,59 @@ def test_channel_noise_garbled_record_fails(tmp_path, garbled):
     code, figures = run_post("channel_noise", tmp_path)
     assert code != 0
     assert figures == {}
+
+
+# code_step
+
+STEPS = ((10e-3, 0), (25e-3, 63), (40e-3, 32))
+
+
+def write_code_step(folder, taus, stop=55e-3, amplitude=0.2):
+    """Outputs that wake to 0.4 V differential, then after each step of the
+    code drop by amplitude and recover with that step's tau; the common mode
+    rises 30 mV at the first step and falls 40 mV at the last."""
+    time = np.arange(0.0, stop + 1e-9, 10e-6)
+    difference = np.where(time > 100e-6, 0.4 * (1 - np.exp(-(time - 100e-6) / 0.5e-3)), 0.0)
+    common = np.where(time > 100e-6, 1.5 * (1 - np.exp(-(time - 100e-6) / 0.5e-3)), 0.0)
+    for (edge, _), tau, shift in zip(STEPS, taus, (0.03, 0.0, -0.04)):
+        after = time >= edge
+        difference[after] -= amplitude * np.exp(-(time[after] - edge) / tau)
+        common[after] += shift * np.exp(-(time[after] - edge) / 0.3e-3)
+    write_wrdata(folder / "code_step.dat", ["time", "v(outp)", "v(outn)"],
+                 [time, common + difference / 2, common - difference / 2])
+
+
+@pytest.mark.parametrize("worst", [0, 1, 2])
+def test_code_step_known_answer(tmp_path, worst):
+    taus = [0.5e-3] * 3
+    taus[worst] = 1.5e-3
+    write_code_step(tmp_path, taus)
+    code, figures = run_post("code_step", tmp_path)
+    assert code == 0
+
+    # the difference is last into its 4 mV band, at tau ln(0.2 / 0.004)
+    for (_, step_code), tau in zip(STEPS, taus):
+        assert figures[f"settle_code{step_code}_ms"] == [pytest.approx(tau * math.log(50) * 1e3, rel=0.01)]
+    assert figures["settle_ms"] == [pytest.approx(1.5 * math.log(50), rel=0.01)]
+    assert figures["cm_low_v"] == [pytest.approx(1.46, abs=1e-4)]
+    assert figures["cm_high_v"] == [pytest.approx(1.53, abs=1e-4)]
+
+
+def test_code_step_missing_record_fails(tmp_path):
+    code, figures = run_post("code_step", tmp_path)
+    assert code != 0
+    assert figures == {}
+
+
+def test_code_step_garbled_record_fails(tmp_path):
+    (tmp_path / "code_step.dat").write_text((CASES / "garbled.dat").read_text())
+    code, figures = run_post("code_step", tmp_path)
+    assert code != 0
+    assert figures == {}
+
+
+def test_code_step_record_ending_before_the_last_step_fails(tmp_path):
+    write_code_step(tmp_path, [0.5e-3] * 3, stop=38e-3)
+    code, figures = run_post("code_step", tmp_path)
+    assert code != 0
+    assert figures == {}

@@ -103,3 +103,10 @@ plots:
 
 clean:
 	rm -rf build
+
+# outside CI: the cutoff over 0 to 70 C and 3.0 to 3.6 V with the code
+# trimmed at 27 C and 3.3 V at tt, ss_wcs and ff_bcs, table written into
+# doc/datasheet.rst
+.PHONY: drift
+drift: check-cells layout osdi
+	$(PYTHON) tools/drift.py

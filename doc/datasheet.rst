@@ -578,6 +578,20 @@ the THD by under 0.1 dB and the wake-up by under 0.03 ms from their values
 at 1.5 V, and every row holds. Other figures were not run at a shifted
 common mode.
 
+Cutoff after trimming
+---------------------
+
+A channel is trimmed once, at its test temperature, and keeps the drift of
+its cutoff over temperature and supply. The trim bench finds the code that
+puts the cutoff nearest 300 Hz at 27 C and 3.3 V for each process and
+passive corner, and channel_ac then runs with that code over 0 to 70 C and
+3.0 to 3.6 V (``make drift``, whose ``tools/drift.py`` writes the table).
+Each entry gives the cutoff and its error against 300 Hz.
+
+.. drift table start
+
+.. drift table end
+
 Noise
 -----
 

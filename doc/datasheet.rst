@@ -590,7 +590,68 @@ Each entry gives the cutoff and its error against 300 Hz.
 
 .. drift table start
 
+.. list-table:: Cutoff with the code trimmed at 27 C and 3.3 V, and its error against 300 Hz (schematic)
+   :header-rows: 1
+
+   * - corner
+     - temperature
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - tt, code 30
+     - 0 C
+     - 291.3 Hz (-2.9%)
+     - 291.3 Hz (-2.9%)
+     - 291.4 Hz (-2.9%)
+   * - tt, code 30
+     - 27 C
+     - 300.3 Hz (+0.1%)
+     - 300.4 Hz (+0.1%)
+     - 300.4 Hz (+0.1%)
+   * - tt, code 30
+     - 70 C
+     - 314.3 Hz (+4.8%)
+     - 314.3 Hz (+4.8%)
+     - 314.4 Hz (+4.8%)
+   * - ss_wcs, code 14
+     - 0 C
+     - 289.1 Hz (-3.6%)
+     - 289.1 Hz (-3.6%)
+     - 289.1 Hz (-3.6%)
+   * - ss_wcs, code 14
+     - 27 C
+     - 298.4 Hz (-0.5%)
+     - 298.4 Hz (-0.5%)
+     - 298.5 Hz (-0.5%)
+   * - ss_wcs, code 14
+     - 70 C
+     - 313.1 Hz (+4.4%)
+     - 313.2 Hz (+4.4%)
+     - 313.2 Hz (+4.4%)
+   * - ff_bcs, code 57
+     - 0 C
+     - 290.1 Hz (-3.3%)
+     - 290.1 Hz (-3.3%)
+     - 290.2 Hz (-3.3%)
+   * - ff_bcs, code 57
+     - 27 C
+     - 298.3 Hz (-0.6%)
+     - 298.3 Hz (-0.6%)
+     - 298.4 Hz (-0.5%)
+   * - ff_bcs, code 57
+     - 70 C
+     - 310.8 Hz (+3.6%)
+     - 310.9 Hz (+3.6%)
+     - 310.9 Hz (+3.6%)
+
 .. drift table end
+
+The codes found put the cutoff within 0.54% of 300 Hz at 27 C and 3.3 V at
+the three corners, against a step of at most 2.78% between neighbouring
+codes. Over 0 to 70 C the trimmed cutoff then moves from 2.9 to 3.6% below
+300 Hz to 3.6 to 4.8% above it, since the rhigh degeneration raises the
+OTAs' gm with temperature, while the supply moves it by under 0.15 Hz. The
+table is from the schematic (``tools/drift.py --schematic``).
 
 Noise
 -----

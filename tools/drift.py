@@ -118,7 +118,7 @@ def error_pct(cutoff):
 def table(results, netlists):
     caption = f"Cutoff with the code trimmed at 27 C and 3.3 V, and its error against 300 Hz ({netlists})"
     out = [f".. list-table:: {caption}", "   :header-rows: 1", "", "   * - corner", "     - temperature"]
-    out += [f"     - {supply:g} V" for supply in SUPPLIES]
+    out += [f"     - {supply:.1f} V" for supply in SUPPLIES]
     for corner, code, trimmed, cutoffs, error in results:
         for temperature in TEMPERATURES:
             label = f"{corner}, code {code}" if code is not None else corner

@@ -223,6 +223,8 @@ def code_step(folder, steps=((10e-3, 0), (25e-3, 63), (40e-3, 32))):
     found.append(("settle_ms", max(value for _, value in found)))
     common = (plus + minus)[time >= edges[0]] / 2
     found += [("cm_low_v", float(np.min(common))), ("cm_high_v", float(np.max(common)))]
+    found += [("final_cm_v", measure.final_value(time, (plus + minus) / 2)),
+              ("final_vdiff_v", measure.final_value(time, difference))]
     return found
 
 

@@ -566,6 +566,8 @@ def test_code_step_known_answer(tmp_path, worst):
     assert figures["settle_ms"] == [pytest.approx(1.5 * math.log(50), rel=0.01)]
     assert figures["cm_low_v"] == [pytest.approx(1.46, abs=1e-4)]
     assert figures["cm_high_v"] == [pytest.approx(1.53, abs=1e-4)]
+    assert figures["final_cm_v"] == [pytest.approx(1.5, abs=1e-4)]
+    assert figures["final_vdiff_v"] == [pytest.approx(0.4, abs=1e-4)]
 
 
 def test_code_step_missing_record_fails(tmp_path):

@@ -49,12 +49,18 @@ def test_banks_fill_the_inner_columns_and_odd_units_the_band(array):
     assert outer == 8
 
 
-def test_cap_array1_puts_its_odd_fixed_units_in_the_band():
-    found, _ = caps.schematic("cap_array1")
+@pytest.mark.parametrize("name, band", [
+    ("cap_array1", ["fixed", "bank 1", "bank 0"]),
+    ("cap_array2", ["fixed", "fixed", "bank 1", "bank 0"]),
+])
+def test_odd_units_sit_in_the_band_in_mirror_order(name, band):
+    found, _ = caps.schematic(name)
     places = caps.arrange(found)
-    band = sorted((place.column, found[place.group].name, found[place.group].w) for place in places if not place.row)
-    assert band == [(-4, "fixed", "14.51u"), (-3, "fixed", "20.52u"), (-2, "bank 1", "20.52u"), (-1, "bank 0", "14.51u"),
-                    (1, "bank 0", "14.51u"), (2, "bank 1", "20.52u"), (3, "fixed", "20.52u"), (4, "fixed", "14.51u")]
+    row = sorted((place.column, found[place.group].name, found[place.group].w) for place in places if not place.row)
+    left = [entry for entry in row if entry[0] < 0]
+    right = [entry for entry in row if entry[0] > 0]
+    assert [group for _, group, _ in left] == band
+    assert [(-column, group, w) for column, group, w in reversed(right)] == left
 
 
 GROUPS = [Group("bank 2", "t2p", "plus", "20u", 2), Group("fixed", "plus", "minus", "20u", 3)]

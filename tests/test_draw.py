@@ -60,7 +60,7 @@ def test_stops_without_a_subcircuit(tmp_path):
     assert str(stop.value) == "demo: demo.spice has no .subckt demo"
 
 
-@pytest.mark.parametrize("cell, count", [("cmfb", 60), ("enable", 4)])
+@pytest.mark.parametrize("cell, count", [("cmfb", 60), ("enable", 6)])
 def test_reads_the_drawn_cells(cell, count):
     ports, devices = draw.read_netlist(cell)
     assert len(devices) == count

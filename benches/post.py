@@ -240,8 +240,9 @@ NOISE_BLOCKS = (
 SOURCE_RESISTORS = ("rsp", "rsn")
 
 
-def read_rawfile(path):
-    """Names and a points-by-variables array of a real binary ngspice rawfile."""
+def read_rawfile(path, least=2):
+    """Names and a points-by-variables array of a real binary ngspice rawfile
+    of at least least points."""
     try:
         content = Path(path).read_bytes()
     except OSError as error:
@@ -274,7 +275,7 @@ def read_rawfile(path):
         raise ValueError(f"{path} names {len(names)} of {count} variables")
 
     data = content[marker + len(b"Binary:\n"):]
-    if points < 2 or len(data) != 8 * count * points:
+    if points < least or len(data) != 8 * count * points:
         raise ValueError(f"{path} holds {len(data)} bytes, not {points} points of {count} variables")
     return names, np.frombuffer(data, dtype="<f8").reshape(points, count)
 

@@ -50,7 +50,7 @@ SLEEP_EDGE_MS = 8.0
 OVERLOAD_MS = (10.0, 30.0)
 
 CELL_LINE = re.compile(r"^\* (?P<cell>\w+)(?P<extracted>, extracted by (Magic|the project))?\s*$")
-CELLS = {"ota", "ota_in", "cmfb", "bias", "enable", "clamp", "cap_array1", "cap_array2"}
+CELLS = {"ota", "ota_in", "cmfb", "bias", "enable", "clamp", "cap_array1", "cap_array2", "level_up"}
 
 
 class PlotError(Exception):
@@ -186,6 +186,24 @@ def response(figure, roots):
     axes.set_ylim(-60, 5)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("differential gain (dB)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+
+
+def code(figure, roots):
+    axes = figure.figure.add_subplot()
+    for corner in CORNERS:
+        folder = signoff_folder(roots.signoff, "trim", corner)
+        codes, cutoff = table(folder / "trim_sweep.csv", ["code", "cutoff_hz"])
+        figure.source(SIGNOFF_RUN, netlists(folder))
+        axes.semilogy(codes, cutoff, color=COLOURS[corner], marker=".", label=corner)
+    axes.axhline(300.0, color="0.5", linestyle=":", label="300 Hz")
+    axes.axvline(32, color="0.7", linestyle="--", label="default code 32")
+    axes.set_xlim(0, 63)
+    axes.set_xlabel("code")
+    axes.set_ylabel("cutoff (Hz)")
+    axes.yaxis.set_major_formatter(FormatStrFormatter("%g"))
+    axes.yaxis.set_minor_formatter(FormatStrFormatter("%g"))
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
 
@@ -342,6 +360,7 @@ def special(bench, title, marks, span=None):
 
 PLOTS = {
     "response": response,
+    "code": code,
     "gm": gm,
     "wakeup": wakeup,
     "offset": offset,

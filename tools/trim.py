@@ -13,6 +13,7 @@ figure that cannot be measured exits non-zero.
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -37,6 +38,8 @@ ANALYSIS = "ac dec 100 1 10k"
 EDGE = 100e-6
 SETTLE = 3e-3
 STEP = 10e-6
+# nodes that follow the code
+CODED = re.compile(r"^(code\d|codesrc\d|xdut\.sb?\d|xdut\.xlu\d\..*)$")
 
 
 # measurements
@@ -174,7 +177,7 @@ def nodesets(voltages, per_line=10):
 def final_voltages(record):
     """{node: voltage} of every node at the last point of a rawfile, leaving
     out the models' inner nodes."""
-    names, table = post.read_rawfile(record)
+    names, table = post.read_rawfile(record, least=1)
     return {name[2:-1]: float(table[-1, k]) for k, name in enumerate(names)
             if name.startswith("v(") and name.endswith(")") and "#" not in name}
 
@@ -187,6 +190,21 @@ def latch_levels(voltages):
 
 
 # runs
+
+def seeded(circuit, folder):
+    """circuit with a nodeset on every node at its own operating point at the
+    default code.
+
+    From the bench's few nodesets every operating point needs gmin stepping,
+    3 to 5 s of the extracted channel. The code pins, the level shifters and
+    their lines are left free, since a nodeset at another code's level holds
+    a latch against its input and fails the direct solution."""
+    run(circuit + control("op", "write seed.raw"), folder, "seed")
+    raw = folder / "seed.raw"
+    voltages = {node: value for node, value in final_voltages(raw).items() if not CODED.match(node)}
+    raw.unlink()
+    return without_nodesets(circuit) + nodesets(voltages)
+
 
 def cutoff_at(circuit, folder, code):
     name = f"code{code}"
@@ -221,9 +239,9 @@ def default_state(circuit, folder):
     raw.unlink()
     code = decode(*latch_levels(final))
 
-    # without vddd the latches hold by leakage alone; from nodesets on their
-    # lines only, the operating point went through gmin stepping and settled
-    # with both lines high, so every node starts where the transient ended
+    # without vddd each latch is bistable, and from nodesets on its lines
+    # alone the operating point went through gmin stepping and settled with
+    # both lines high, so every node starts where the transient ended
     run(without_nodesets(circuit) + nodesets(final) + control(
         *logic_off(),
         "op",
@@ -256,6 +274,7 @@ def main():
 
     try:
         circuit = bench_circuit(AC_BENCH.read_text(), [header, netlist, str(CHANNEL)], "channel")
+        circuit = seeded(circuit, folder / "seed")
 
         code, tried = bisect_code(lambda code: cutoff_at(circuit, folder / "search", code), arguments.target)
         trimmed = tried[code]

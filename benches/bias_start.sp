@@ -55,14 +55,19 @@ vpb pdb 0 pwl(0 0 10u 0 110u 1.5)
 .include $ROOT/benches/power_down.inc
 .ic v(pa_1)={vdd} v(pa_2)={vdd} v(pa_3)={vdd} v(pa_4)={vdd} v(pa_5)={vdd} v(pa_6)={vdd}
 
+* at most 1 us a step: with 5 us steps across the enable edge the step
+* control loses the load-stack nodes of ota_in and stops (ff, bcs, 0 C)
+* or crawls for minutes (ss, bcs, 0 C), while the circuit starts in both.
+* 1 ms holds the start-ups of at most 0.2 ms and their final currents
+* (make long-runs compares it with 3 ms)
+.param stop = 1m
+.tran 1u {stop} 0 1u uic
+
 .control
 set wr_singlescale
 set wr_vecnames
 save vpa#branch vpb#branch xdut.vbn
-* at most 1 us a step: with 5 us steps across the enable edge the step
-* control loses the load-stack nodes of ota_in and stops (ff, bcs, 0 C)
-* or crawls for minutes (ss, bcs, 0 C), while the circuit starts in both
-tran 1u 3m 0 1u uic
+run
 let ia = vpa#branch
 let ib = vpb#branch
 wrdata bias_start.dat ia ib

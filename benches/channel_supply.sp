@@ -26,6 +26,11 @@ xadcn outn 0 cap_cmim w=36.5u l=36.5u
 * or less to ground the step control fails there
 .option cshunt=1e-13
 
+* with the level shifters' inner nodes floating in power-down the operating
+* point at tt finds no solution; 100 Tohm from each node gives it one and
+* moves the supply current by under 0.1 nA (0.45 nA at 1 Tohm)
+.option rshunt=1e14
+
 .include $ROOT/benches/power_down.inc
 
 .control

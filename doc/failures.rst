@@ -362,3 +362,71 @@ The first sized level_up leaked 55 pA a cell at fast and 70 C, most of it
 subthreshold current through the 0.45 um input and reset devices
 (benches/level_up.sp, schematic). Those devices are now 1 to 2 um long, and a
 cell leaks 4 to 6.5 pA there.
+
+Operating point lost at ss_bcs once the level shifters hung on enb
+-----------------------------------------------------------------
+
+With the six level shifters in the channel, every operating point of
+channel_ac at ss_bcs failed gmin and source stepping and fell back to a
+transient operating point, which left both integrator nodes near 0.1 V and
+both vcmfb lines at vss; the response never fell 3 dB (channel_ac, ss_bcs,
+extracted). Nodesets on the code lines, the level shifters' inner nodes, enb
+and enbuf did not help, while tying the level shifters' enable and reset pins
+to the rails did. enb came from enable's first inverter, 0.5 um / 10 um, and
+with the resets of six latches and the bias gates on it, the continuation
+steps could not carry the latches and the bias start-up together. enable now
+has a third inverter: the first keeps its long devices and its threshold, and
+enbuf and enb come from 1 um long drivers. Every operating point of the
+channel then solves at every sign-off corner and crossing.
+
+Capacitance bound of the banked arrays at slow
+----------------------------------------------
+
+The first bound of each banked array's capacitance was the area-only design
+value within 10%, with 0.5 pF for the wiring, as for the arrays of six and
+eight units. At slow every row failed by up to 0.7 pF (signoff run
+signoff/caps.toml): the kit's cmim model adds 40 aF per um of edge, and the
+extraction adds each unit's TopMetal1 edge over its Metal5 rim and its bottom
+plate over the substrate, 0.45 to 0.81 pF on about a hundred units, none of
+which scales with the cmim corner. The design value is now the schematic's at
+tt, which carries the model's edge term, and the upper bound allows 1 pF for
+fringe and wiring.
+
+Banked arrays off the 5 nm grid
+-------------------------------
+
+The first drawing of the banked arrays failed the kit's DRC with off-grid
+shapes, thick-oxide slivers (TGO.e) and a narrow TopMetal1 (TM1.a). The switch
+row was centred on a half-grid value and the half units' top-plate tabs sat
+at a quarter of 14.51 um, 2.5 nm off the grid. The script now snaps the switch
+row, every cell placement and every tab to the grid.
+
+Default state solved with both latch lines high
+-----------------------------------------------
+
+The trim bench's first check of the default state set nodesets on the twelve
+code lines only and took the operating point with vddd and the code pins at
+0 V. It went through gmin stepping and ended with every s and sb line at
+2.94 V, a DC solution of a latch whose input pull-downs are both off, while
+the transient before it had held code 32 (trim, tt, schematic). The operating
+point now starts with every node at the transient's last point, and the code
+it holds is read back before and after the AC.
+
+Code sweep slowed by operating points
+-------------------------------------
+
+The first code sweep of the trim bench took about 3 min at tt, some 3 s an
+operating point. From the bench's nodesets every code went through gmin
+stepping; from a nodeset on every node at code 32 the other codes still
+failed the direct solution, because the nodesets held the latches against
+their inputs. The code pins, the level shifters and their lines are now left
+free, and every other node starts at code 32's operating point.
+
+Model and trim decks without $ROOT
+----------------------------------
+
+With channel_ac.sp including benches/code.inc by $ROOT, the model bench
+stopped with "Cannot read environmental variable ROOT": signoff writes $ROOT
+out in the decks it runs, but a command bench builds its own decks from
+channel_ac.sp (model, tt). The shared deck helper of model/ngspice.py now
+writes $ROOT out as the project's root.

@@ -2,22 +2,25 @@
 
 figgmclowpass is an anti-alias channel for slow-sensor chips on IHP SG13G2. It
 is a fully differential second-order gm-C low-pass filter with a Butterworth
-response near 292 Hz, drawing about 1.2 uA from a 3.0 to 3.6 V supply over
+response near 290 Hz, drawing about 1.2 uA from a 3.0 to 3.6 V supply over
 0 to 70 C. It band-limits a bridge or electrochemical sensor ahead of a SAR
 ADC, powers down to under 1 nA, and wakes to a defined state. Its OTAs are
 body-degenerated PMOS stages, so their transconductance is set by megohm
-resistors and stays linear over more than 1 V differential.
+resistors and stays linear over more than 1 V differential. A six-bit code
+from the chip's 1.2 V logic switches cmim banks in both integrators, so a
+chip can be trimmed to 300 Hz at any corner; code 32 is the default.
 
 ```
              +-------+  node 1 (v1p/v1n)       +-------+  node 2 (outp/outn)
  inp/inn --->| OTA 1 |--+---------+----------->| OTA 2 |--+---------+---> clamp ---> ADC
-             +-------+  |  C1     |            +-------+  |  C2     |     (to vadc, vss)
-             (ota_in)   |  40 pF  +-- OTA Q     (ota)     |  57 pF  |
+             +-------+  | C1(code)|            +-------+  | C2(code)|     (to vadc, vss)
+             (ota_in)   |  42 pF  +-- OTA Q     (ota)     |  57 pF  |
                         |  CMFB 1 |   (ota)               |  CMFB 2 |
                         +---------+<------ OTA 3 <--------+---------+
                                           (ota)
  bias (beta multiplier, start-up, mirror) ---> vbp, vbn of every OTA and CMFB
  enable (en) ---> bias gating, CMFB gating, node 1 and node 2 grounded in power-down
+ code0..code5 (vddd levels) ---> six level_up ---> bank switches of C1 and C2
 ```
 
 ## Results
@@ -128,6 +131,8 @@ programmable cutoff and the third-order mode, which are not built yet.
 | vcm | input | 1.5 V common-mode reference, from the ADC's reference |
 | vadc | input | the ADC's supply, 3.0 V up to vdd, for the output clamp |
 | en | input | CMOS levels of vdd, high enables; must be low whenever vadc or vcm is absent |
+| code0 to code5 | input | cutoff code, CMOS levels of vddd, code5 the most significant bit; code 32 while en is low or vddd is absent |
+| vddd | supply | the chip's logic supply, 1.08 to 1.32 V, for the code inputs only |
 | outp, outn | output | common mode at vcm, loaded by the ADC's 2 pF a side |
 
 The chip must hold en low whenever vadc or vcm is absent. The clamp ties each
@@ -149,18 +154,19 @@ list, so the channel is not signed off yet.
 | --- | --- |
 | `make main` | the channel at typical: channel_ac, channel_tran and channel_supply side by side, printing their figures |
 | `make test` | the layouts and the OTAs' extraction, the measurement and coupling tests, `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
-| `make layout` | draws every leaf block (ota, ota_in, cap_array1, cap_array2, cmfb, enable, bias, clamp) into `build/layout/`, with the own check of LU.b and the wide-line spacing, and writes the clamp's own extraction |
+| `make layout` | draws every leaf block (ota, ota_in, cap_array1, cap_array2, cmfb, enable, level_up, bias, clamp) into `build/layout/`, with the own check of LU.b and the wide-line spacing, and writes the clamp's own extraction |
 | `make loops` | writes the channel with both common-mode loops cut, `build/loops/channel_open.spice`, for cmfb_loop |
 | `make osdi` | compiles the Verilog-A OTA `model/ota.va` into `build/osdi/ota.osdi` with OpenVAF |
 | `make linearity` | THD and gm of the modelled channel against input amplitude and input common mode, and a 50-period spectrum, at tt, slow and fast; tables into `doc/datasheet.rst` |
 | `make records` | the noise estimate of the channel at tt, the thermal-noise check of rhigh and rppd, and the power-down waveform, into `build/records/` |
 | `make plots` | the datasheet's curves into `doc/*.png`, from the records of the runs above and of `signoff run signoff/channel.toml` |
-| `make crossings` | the shortest benches at the corner crossings, table into `doc/design.rst` |
+| `make crossings` | the shortest benches at the corner crossings, with the trim search and level_up, table into `doc/design.rst` |
+| `make drift` | the trim search at 27 C and 3.3 V at tt, ss with wcs passives and ff with bcs passives, then the cutoff with that code over 0 to 70 C and 3.0 to 3.6 V, table into `doc/datasheet.rst` |
 | `make common-mode` | cutoff, THD and wake-up with the input common mode at 1.3 and 1.7 V, at slow and fast, table into `doc/datasheet.rst` |
-| `make mismatch` | 200 mismatch samples of channel_offset at tt, table into `doc/design.rst` |
+| `make mismatch` | 200 mismatch samples of channel_offset at tt, and 30 at each of codes 0 and 63, table into `doc/design.rst` |
 | `make stacks` | gm/ID of the tail and load stacks in the channel at tt, slow and fast |
 | `make gmid` | gm/ID tables of the kit's sg13_hv devices into `build/gmid` |
-| `make cells` | types out `cells/ota.spice` and `cells/ota_in.spice` from `cells/gen_ota.py` |
+| `make cells` | types out `cells/ota.spice` and `cells/ota_in.spice` from `cells/gen_ota.py`, and `cells/cap_array1.spice` and `cells/cap_array2.spice` from `cells/gen_caps.py` |
 
 `bash .ci/run` installs what the tests need and runs `make test`, which
 runs the seven configurations side by side. On a clean clone of commit

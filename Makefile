@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow fast
 
-.PHONY: all cells check-cells loops osdi main main-% layout test unit signoff gmid stacks crossings common-mode mismatch records linearity plots clean
+.PHONY: all cells check-cells loops osdi main main-% layout test unit signoff gmid stacks crossings common-mode mismatch drift long-runs records linearity plots clean
 
 all: cells
 
@@ -91,6 +91,19 @@ common-mode: check-cells layout osdi
 mismatch: check-cells layout osdi
 	$(PYTHON) tools/mismatch.py
 
+# outside CI: the cutoff over 0 to 70 C and 3.0 to 3.6 V with the code
+# trimmed at 27 C and 3.3 V at tt, ss_wcs and ff_bcs, table written into
+# doc/datasheet.rst
+drift: check-cells layout osdi
+	$(PYTHON) tools/drift.py
+
+# outside CI: bias_start over 3 ms, against the 1 ms of sign-off
+long-runs: check-cells layout osdi
+	@for corner in tt slow fast ss_bcs; do \
+		signoff sim signoff/channel.toml bias_start --corner $$corner --at stop=0.003 \
+			--out build/long/bias_start_$$corner || exit 1; \
+	done
+
 # outside CI: records of records/channel.toml, extracted ota and ota_in
 records: check-cells layout osdi
 	signoff sim records/channel.toml resistor_noise --corner tt --out build/records/resistor_noise
@@ -106,9 +119,3 @@ plots:
 clean:
 	rm -rf build
 
-# outside CI: the cutoff over 0 to 70 C and 3.0 to 3.6 V with the code
-# trimmed at 27 C and 3.3 V at tt, ss_wcs and ff_bcs, table written into
-# doc/datasheet.rst
-.PHONY: drift
-drift: check-cells layout osdi
-	$(PYTHON) tools/drift.py

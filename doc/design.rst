@@ -666,9 +666,9 @@ the largest step between neighbouring codes and the cutoff-against-code plot,
 and checks the default state: a transient with vddd and every code pin at
 0 V from the enable edge, the code decoded from the level shifters' lines,
 and the AC from an operating point that starts at the transient's last point.
-Every AC run after the first starts from the default code's operating point,
-with the code pins, the level shifters and their lines left free, so that no
-operating point needs gmin stepping.
+Every AC run starts from the default code's operating point with the code
+pins, the level shifters' inner nodes and their lines set to the code's own
+levels, so that no operating point needs gmin stepping.
 
 ``benches/code_step.sp`` holds a 0.4 V differential input and steps the code
 32 to 0 to 63 to 32 with 1 us edges through 1 kohm, 15 ms apart, after the

@@ -415,12 +415,15 @@ it holds is read back before and after the AC.
 Code sweep slowed by operating points
 -------------------------------------
 
-The first code sweep of the trim bench took about 3 min at tt, some 3 s an
-operating point. From the bench's nodesets every code went through gmin
-stepping; from a nodeset on every node at code 32 the other codes still
-failed the direct solution, because the nodesets held the latches against
-their inputs. The code pins, the level shifters and their lines are now left
-free, and every other node starts at code 32's operating point.
+The first code sweep of the trim bench ran every code in one ngspice run and
+took 9.4 min at slow (signoff run signoff/channel.toml, extracted): from the
+bench's few nodesets every operating point went through gmin stepping, and
+from a nodeset on every node at code 32 the latches, left free, still took
+about 60 Newton iterations at 0.09 s each. The AC itself cost almost
+nothing. Each code now runs alone, with every node seeded at code 32's
+operating point and the code pins, the level shifters' inner nodes and their
+lines at the code's own levels, and the whole trim bench takes 3.6 min at
+slow.
 
 Model and trim decks without $ROOT
 ----------------------------------

@@ -191,34 +191,61 @@ def latch_levels(voltages):
 
 # runs
 
-def seeded(circuit, folder):
-    """circuit with a nodeset on every node at its own operating point at the
-    default code.
-
-    From the bench's few nodesets every operating point needs gmin stepping,
-    3 to 5 s of the extracted channel. The code pins, the level shifters and
-    their lines are left free, since a nodeset at another code's level holds
-    a latch against its input and fails the direct solution."""
+def seed(circuit, folder):
+    """Every node's voltage at the default code's operating point."""
     run(circuit + control("op", "write seed.raw"), folder, "seed")
     raw = folder / "seed.raw"
-    voltages = {node: value for node, value in final_voltages(raw).items() if not CODED.match(node)}
+    voltages = final_voltages(raw)
     raw.unlink()
-    return without_nodesets(circuit) + nodesets(voltages)
+    return voltages
 
 
-def cutoff_at(circuit, folder, code):
+def code_levels(voltages, code):
+    """voltages with the nodes that follow the code set to their levels at
+    code: each code pin, its level shifter's inverted input and inner nodes,
+    and its two lines."""
+    try:
+        vdd, vddd = voltages["vdd"], voltages["vddd"]
+    except KeyError as missing:
+        raise ValueError(f"no voltage of {missing.args[0]}") from None
+    levels = dict(voltages)
+    assigned = set()
+    for bit in range(BITS):
+        high = bool(code >> bit & 1)
+        logic = vddd if high else 0.0
+        for node, value in ((f"code{bit}", logic), (f"codesrc{bit}", logic),
+                            (f"xdut.s{bit}", vdd if high else 0.0), (f"xdut.sb{bit}", 0.0 if high else vdd),
+                            (f"xdut.xlu{bit}.ib", vddd - logic), (f"xdut.xlu{bit}.do", 0.0),
+                            (f"xdut.xlu{bit}.db", 0.0)):
+            if node in levels:
+                levels[node] = value
+                assigned.add(node)
+    stray = sorted(node for node in voltages if CODED.match(node) and node not in assigned)
+    if stray:
+        raise ValueError(f"no level at other codes for {', '.join(stray)}")
+    return levels
+
+
+def cutoff_at(circuit, voltages, folder, code):
+    """Cutoff at code, from an operating point that starts at the default
+    code's solution with the code's own levels on the nodes that follow it.
+
+    From the bench's few nodesets every operating point needs gmin stepping,
+    and from the default code's solution a latch held at another code's level
+    solves in some 60 iterations at slow, 5 s of the extracted channel."""
     name = f"code{code}"
-    run(circuit + control(*code_lines(code), *ac_lines(name)), folder, name)
+    deck = without_nodesets(circuit) + nodesets(code_levels(voltages, code))
+    run(deck + control(*code_lines(code), *ac_lines(name)), folder, name)
     return post.response(folder / f"{name}.dat")[0]
 
 
-def sweep(circuit, folder):
-    """(code, cutoff, peaking, gain) of every code, in one ngspice run."""
-    lines = []
+def sweep(circuit, voltages, folder):
+    """(code, cutoff, peaking, gain) of every code."""
+    rows = []
     for code in range(LOWEST, HIGHEST + 1):
-        lines += code_lines(code) + ac_lines(f"sweep{code}")
-    run(circuit + control(*lines), folder, "sweep")
-    return [(code, *post.response(folder / f"sweep{code}.dat")) for code in range(LOWEST, HIGHEST + 1)]
+        cutoff_at(circuit, voltages, folder, code)
+        rows.append((code, *post.response(folder / f"code{code}.dat")))
+    return rows
 
 
 def default_state(circuit, folder):
@@ -274,15 +301,15 @@ def main():
 
     try:
         circuit = bench_circuit(AC_BENCH.read_text(), [header, netlist, str(CHANNEL)], "channel")
-        circuit = seeded(circuit, folder / "seed")
+        voltages = seed(circuit, folder / "seed")
 
-        code, tried = bisect_code(lambda code: cutoff_at(circuit, folder / "search", code), arguments.target)
+        code, tried = bisect_code(lambda code: cutoff_at(circuit, voltages, folder / "search", code), arguments.target)
         trimmed = tried[code]
         print(f"code = {code}")
         print(f"trimmed_cutoff_hz = {trimmed:.3f}")
         print(f"trimmed_error_pct = {(trimmed - arguments.target) / arguments.target * 100:.3f}")
 
-        rows = sweep(circuit, folder / "sweep")
+        rows = sweep(circuit, voltages, folder / "sweep")
         write_table(out / "trim_sweep.csv", ("code", "cutoff_hz", "peaking_db", "dc_gain_db"), rows)
         step, worst = largest_step([row[0] for row in rows], [row[1] for row in rows])
         reference = rows[DEFAULT - LOWEST][1]

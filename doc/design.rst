@@ -668,7 +668,7 @@ and checks the default state: a transient with vddd and every code pin at
 and the AC from an operating point that starts at the transient's last point.
 Every AC run starts from the default code's operating point with the code
 pins, the level shifters' inner nodes and their lines set to the code's own
-levels, so that no operating point needs gmin stepping.
+levels, so that only that first operating point needs gmin stepping.
 
 ``benches/code_step.sp`` holds a 0.4 V differential input and steps the code
 32 to 0 to 63 to 32 with 1 us edges through 1 kohm, 15 ms apart, after the

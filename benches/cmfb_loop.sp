@@ -109,10 +109,9 @@ foreach code 32 0 63
   let loop1_dc_db = t1db[0]
   echo "loop1{$tag}_dc_db = $&loop1_dc_db"
   if (t1db[0] gt 0) and (vecmin(t1db) lt 0)
-    meas ac ugf1_hz when t1db=0 fall=1
-    meas ac phase1 find t1ph when t1db=0 fall=1
-    let pm1_deg = 180 + phase1
-    echo "ugf1{$tag}_hz = $&ugf1_hz"
+    meas ac ugf1{$tag}_hz when t1db=0 fall=1
+    meas ac phase1{$tag}_deg find t1ph when t1db=0 fall=1
+    let pm1_deg = 180 + phase1{$tag}_deg
     echo "pm1{$tag}_deg = $&pm1_deg"
   else
     echo "loop 1 has no unity-gain crossing at code $code"
@@ -135,10 +134,9 @@ foreach code 32 0 63
   let loop2_dc_db = t2db[0]
   echo "loop2{$tag}_dc_db = $&loop2_dc_db"
   if (t2db[0] gt 0) and (vecmin(t2db) lt 0)
-    meas ac ugf2_hz when t2db=0 fall=1
-    meas ac phase2 find t2ph when t2db=0 fall=1
-    let pm2_deg = 180 + phase2
-    echo "ugf2{$tag}_hz = $&ugf2_hz"
+    meas ac ugf2{$tag}_hz when t2db=0 fall=1
+    meas ac phase2{$tag}_deg find t2ph when t2db=0 fall=1
+    let pm2_deg = 180 + phase2{$tag}_deg
     echo "pm2{$tag}_deg = $&pm2_deg"
   else
     echo "loop 2 has no unity-gain crossing at code $code"

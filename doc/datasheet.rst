@@ -338,11 +338,139 @@ Frequency response
 .. image:: response.png
    :width: 80%
 
-The differential response at tt, slow and fast, drawn by ``doc/plot.py``
-from the channel_ac records of signoff run signoff/channel.toml (extracted).
-The cutoff moves with the rhigh sheet resistance and the cmim capacitance,
-210 Hz at slow and 427 Hz at fast, with no peaking at any corner. The
-modelled channel's response lies within 0.2% of it in cutoff.
+The differential response at tt, slow and fast at the default code 32, drawn
+by ``doc/plot.py`` from the channel_ac records of signoff run
+signoff/channel.toml (extracted), with the ADC's 2 pF and its switched load
+of 125 Mohm to vcm a side. The cutoff moves with the rhigh sheet resistance
+and the cmim capacitance, 211.1 Hz at slow and 424.6 Hz at fast, with no
+peaking at any corner. The modelled channel's response lies within 0.2% of
+it in cutoff.
+
+Cutoff code
+-----------
+
+.. image:: code.png
+   :width: 80%
+
+The six code pins switch binary banks of cmim units in both integrators, in
+the ratio of the two nodes' fixed capacitance, so the response keeps its
+shape and gain at every code. Code 32 is the default: the channel powers up
+and runs at code 32 while en is low, and keeps it when en rises with vddd
+absent. The cutoff falls as the code rises, drawn above against the code at
+tt, slow and fast from the trim bench's sweep of every code (signoff run
+signoff/channel.toml, extracted).
+
+.. list-table:: The code at every corner (signoff run signoff/channel.toml, extracted)
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - slow
+     - fast
+     - ss_bcs
+   * - cutoff at code 0 over code 32
+     - at least 1.45
+     - 1.918
+     - 1.921
+     - 1.915
+     - 1.915
+   * - cutoff at code 32 over code 63
+     - at least 1.45
+     - 1.462
+     - 1.463
+     - 1.461
+     - 1.461
+   * - largest step between neighbouring codes (%)
+     - at most 3
+     - 2.800
+     - 2.812
+     - 2.797
+     - 2.797
+   * - peaking at code 0 / 63 (dB)
+     - at most 0.1
+     - 0.000 / 0.000
+     - 0.000 / 0.001
+     - 0.000 / 0.000
+     - 0.000 / 0.000
+   * - gain at code 0 / 63 less that at code 32 (dB)
+     - -0.1 to 0.1
+     - 0.000 / 0.000
+     - 0.000 / 0.000
+     - 0.000 / 0.000
+     - 0.000 / 0.000
+   * - common-mode loop 1 / 2 phase margin at code 0 and 63 (deg)
+     - at least 45
+     - 67.8 / 80.7
+     - 70.8 / 81.6
+     - 63.2 / 79.5
+     - 64.5 / 79.7
+   * - model cutoff against the transistors' at code 0 / 63 (%)
+     - at most 5
+     - 0.318 / 0.116
+     - 0.297 / 0.109
+     - 0.348 / 0.114
+     - 0.346 / 0.118
+   * - code found by the trim search
+     -
+     - 30
+     - 12
+     - 60
+     - 51
+   * - trimmed cutoff against 300 Hz (%)
+     - -2 to 2
+     - -0.244
+     - +0.468
+     - -0.009
+     - +0.155
+   * - code latched with vddd absent
+     - 32
+     - 32
+     - 32
+     - 32
+     - 32
+   * - its cutoff against code 32 driven (%)
+     - -0.5 to 0.5
+     - 0.0000
+     - 0.0001
+     - 0.0000
+     - 0.0000
+   * - settling after a code step, slowest of three (ms)
+     - at most 10
+     - 5.33
+     - 7.32
+     - 3.63
+     - 4.03
+   * - output common mode during the code steps (V)
+     - 1.45 to 1.55
+     - 1.480 to 1.489
+     - 1.479 to 1.489
+     - 1.482 to 1.489
+     - 1.481 to 1.492
+
+The common-mode loops see only the grounded capacitance of each node, which
+no code changes, so their margins are the same at every code. The largest
+step is the one from code 0 to code 1, where the fixed capacitance is least.
+code_step holds a 0.4 V differential input and steps the code 32 to 0 to 63
+to 32 during a run, 15 ms apart; the step into code 63 settles slowest, as
+the units switched on take their charge from the nodes.
+
+A chip is trimmed by the bisection of the trim bench (``tools/trim.py``):
+codes 0 and 63 first, then the bracket halved down to two neighbouring codes,
+of which the one nearer 300 Hz is kept.
+
+.. list-table:: Code pin timing
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - level shifter delay, code pin to bank line
+     - 62 to 80 ns rising, 9 to 24 ns falling (signoff run
+       signoff/level_up.toml, extracted, tt, slow and fast)
+   * - settling of the output after a code change
+     - at most 7.32 ms at slow (code_step)
+   * - default code
+     - 32, while en is low and whenever vddd is absent
 
 OTA transconductance
 --------------------
@@ -602,7 +730,7 @@ Each entry gives the cutoff and its error against 300 Hz.
 
 .. drift table start
 
-.. list-table:: Cutoff with the code trimmed at 27 C and 3.3 V, and its error against 300 Hz (schematic)
+.. list-table:: Cutoff with the code trimmed at 27 C and 3.3 V, and its error against 300 Hz (extracted)
    :header-rows: 1
 
    * - corner
@@ -612,49 +740,49 @@ Each entry gives the cutoff and its error against 300 Hz.
      - 3.6 V
    * - tt, code 30
      - 0 C
-     - 291.3 Hz (-2.9%)
-     - 291.3 Hz (-2.9%)
-     - 291.4 Hz (-2.9%)
+     - 290.2 Hz (-3.3%)
+     - 290.3 Hz (-3.2%)
+     - 290.3 Hz (-3.2%)
    * - tt, code 30
      - 27 C
-     - 300.3 Hz (+0.1%)
-     - 300.4 Hz (+0.1%)
-     - 300.4 Hz (+0.1%)
+     - 299.2 Hz (-0.3%)
+     - 299.2 Hz (-0.3%)
+     - 299.3 Hz (-0.2%)
    * - tt, code 30
      - 70 C
-     - 314.3 Hz (+4.8%)
-     - 314.3 Hz (+4.8%)
-     - 314.4 Hz (+4.8%)
+     - 313.1 Hz (+4.4%)
+     - 313.1 Hz (+4.4%)
+     - 313.2 Hz (+4.4%)
    * - ss_wcs, code 14
      - 0 C
-     - 289.1 Hz (-3.6%)
-     - 289.1 Hz (-3.6%)
+     - 289.0 Hz (-3.7%)
+     - 289.0 Hz (-3.7%)
      - 289.1 Hz (-3.6%)
    * - ss_wcs, code 14
      - 27 C
+     - 298.3 Hz (-0.6%)
+     - 298.3 Hz (-0.6%)
      - 298.4 Hz (-0.5%)
-     - 298.4 Hz (-0.5%)
-     - 298.5 Hz (-0.5%)
    * - ss_wcs, code 14
      - 70 C
      - 313.1 Hz (+4.4%)
+     - 313.1 Hz (+4.4%)
      - 313.2 Hz (+4.4%)
-     - 313.2 Hz (+4.4%)
-   * - ff_bcs, code 57
+   * - ff_bcs, code 56
      - 0 C
-     - 290.1 Hz (-3.3%)
-     - 290.1 Hz (-3.3%)
-     - 290.2 Hz (-3.3%)
-   * - ff_bcs, code 57
+     - 291.9 Hz (-2.7%)
+     - 292.0 Hz (-2.7%)
+     - 292.1 Hz (-2.6%)
+   * - ff_bcs, code 56
      - 27 C
-     - 298.3 Hz (-0.6%)
-     - 298.3 Hz (-0.6%)
-     - 298.4 Hz (-0.5%)
-   * - ff_bcs, code 57
+     - 300.3 Hz (+0.1%)
+     - 300.3 Hz (+0.1%)
+     - 300.4 Hz (+0.1%)
+   * - ff_bcs, code 56
      - 70 C
-     - 310.8 Hz (+3.6%)
-     - 310.9 Hz (+3.6%)
-     - 310.9 Hz (+3.6%)
+     - 312.9 Hz (+4.3%)
+     - 313.0 Hz (+4.3%)
+     - 313.0 Hz (+4.3%)
 
 .. drift table end
 

@@ -28,7 +28,8 @@ give
 
 where C1 and C2 are the differential node capacitances, G_Q1 is OTA Q plus the
 CMFB 1 sense resistors and G_L2 is the CMFB 2 sense resistors plus the output
-conductances. A sense resistor Rs counts as 1/Rs.
+conductances and the ADC's switched load (8 nS a side at 4 kS/s). A sense
+resistor Rs counts as 1/Rs.
 
 .. list-table:: Values as built
    :header-rows: 1
@@ -37,13 +38,13 @@ conductances. A sense resistor Rs counts as 1/Rs.
      - value
      - how it is made
    * - C1
-     - 40.3 pF
-     - six 6.07 pF cmim units floating (63.6 um square), 7.67 pF a side
-       grounded (71.5 um)
+     - 41.3 pF at code 32
+     - 59 floating units of 0.643 pF (20.705 um square) at code 32, 27 of
+       them fixed, 7.67 pF a side grounded (Integrator arrays)
    * - C2
-     - 56.7 pF
-     - eight 6.83 pF units floating (67.5 um), 1.91 pF a side grounded
-       (35.7 um), the ADC's 2 pF a side
+     - 57.2 pF at code 32
+     - 63 floating units of 0.873 pF (24.125 um) at code 32, 31 of them
+       fixed, 1.91 pF a side grounded, the ADC's 2 pF a side
    * - Rs
      - 33 Mohm, 1/Rs = 30 nS
      - rhigh, 10190 um at w = 0.5 um
@@ -57,12 +58,14 @@ conductances. A sense resistor Rs counts as 1/Rs.
      - 298 Hz
      - sqrt(G2 G3 + G_Q1 G_L2) / (4 pi sqrt(C1 C2))
 
-The cutoff is centred on the geometric centre of its spread over the corners
-and crossings, sqrt(200 x 450) = 300 Hz less the spread's own skew: channel_ac
-gives 292.0 Hz at tt on the schematic and 290.5 Hz on the extracted channel
-(signoff run), 209.9 Hz at slow and 427.1 Hz at fast, so each end keeps at
-least 4.9%. The cmim units were made 2% smaller together for this; ratios of
-like units set the shape and the gain, so neither moved.
+The cutoff at the default code 32 is centred on the geometric centre of its
+spread over the corners and crossings, with the ADC's switched load of
+125 Mohm to vcm a side in channel_ac: 290.5 Hz at tt, 211.1 Hz at slow and
+424.6 Hz at fast on the extracted channel (signoff run), so each end keeps
+1.5% beyond the 4% that the project holds inside 200 to 450 Hz
+(cutoff_centred, 208 to 432 Hz). The ADC's conductance alone raises the
+cutoff about 1.6% at fast. The fixed parts of both arrays set the centre;
+ratios of like units set the shape and the gain, so neither moved.
 
 The sense resistors load both nodes by about 0.19 G, so C2/C1 is 1.4 for a flat
 response, and G1 is made 1.22 G so that the DC gain G1 G2 / (G2 G3 + G_Q1 G_L2)

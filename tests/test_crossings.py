@@ -55,3 +55,13 @@ def test_missing_markers_fail(tmp_path):
     doc.write_text("no markers\n")
     with pytest.raises(crossings.RunError):
         crossings.write(doc, ["new"])
+
+
+def test_a_figure_printed_twice_alike_is_read():
+    figures, _ = crossings.parse("cmfb_loop", "slow", "cmfb_loop slow: ugf1_hz=1526..1526, pm1_deg=70.8\n")
+    assert figures == {"ugf1_hz": 1526.0, "pm1_deg": 70.8}
+
+
+def test_a_figure_printed_twice_unlike_fails():
+    with pytest.raises(crossings.RunError):
+        crossings.parse("cmfb_loop", "slow", "cmfb_loop slow: ugf1_hz=1526..1530, pm1_deg=70.8\n")

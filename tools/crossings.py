@@ -41,7 +41,8 @@ SHOWN = {
     "level_up": ("rise_delay_ns", "fall_delay_ns", "held_high_frac", "held_low_frac"),
 }
 
-FIGURE = re.compile(r"^(?P<name>[A-Za-z_][\w.]*)=(?P<value>[-+0-9.eE]+|nan|inf)$")
+# a figure printed more than once shows as its lowest and highest value
+FIGURE = re.compile(r"^(?P<name>[A-Za-z_][\w.]*)=(?P<value>[-+0-9.eE]+?|nan|inf)(?:\.\.(?P<high>[-+0-9.eE]+))?$")
 ROW = re.compile(r"^row (?P<row>\w+), (?P<verdict>[^:]+?)(?: on the [a-z ]+)?: ")
 
 
@@ -61,7 +62,14 @@ def parse(bench, corner, text):
         match = FIGURE.match(item.strip())
         if not match:
             raise RunError(f"{bench} at {corner}: {body[:200]}")
-        figures[match["name"]] = float(match["value"])
+        try:
+            low = float(match["value"])
+            high = float(match["high"]) if match["high"] else low
+        except ValueError:
+            raise RunError(f"{bench} at {corner}: {item.strip()}") from None
+        if low != high:
+            raise RunError(f"{bench} at {corner}: {match['name']} printed {low:g} and {high:g}")
+        figures[match["name"]] = low
     rows = {}
     for line in text.splitlines():
         match = ROW.match(line)

@@ -786,12 +786,12 @@ Each entry gives the cutoff and its error against 300 Hz.
 
 .. drift table end
 
-The codes found put the cutoff within 0.54% of 300 Hz at 27 C and 3.3 V at
-the three corners, against a step of at most 2.78% between neighbouring
-codes. Over 0 to 70 C the trimmed cutoff then moves from 2.9 to 3.6% below
-300 Hz to 3.6 to 4.8% above it, since the rhigh degeneration raises the
-OTAs' gm with temperature, while the supply moves it by under 0.15 Hz. The
-table is from the schematic (``tools/drift.py --schematic``).
+The codes found put the cutoff within 0.6% of 300 Hz at 27 C and 3.3 V at
+the three corners, against a step of at most 2.81% between neighbouring
+codes. Over 0 to 70 C the trimmed cutoff then moves from 2.6 to 3.7% below
+300 Hz to 4.3 to 4.4% above it, since the rhigh degeneration raises the
+OTAs' gm with temperature, while the supply moves it by under 0.2 Hz. The
+table is from the extracted channel (``make drift``).
 
 Noise
 -----

@@ -865,8 +865,8 @@ Layout
 Every leaf block is drawn by its own script in ``layout/`` from the kit's
 PCells (``make layout``) and passes the kit's DRC with zero errors, LVS and a
 capacitance-only extraction in its own configuration (signoff run
-signoff/ota.toml, caps.toml, cmfb.toml, bias.toml, enable.toml and
-clamp.toml). The clamp's extraction is the project's own, the kit's KLayout
+signoff/ota.toml, caps.toml, cmfb.toml, bias.toml, enable.toml,
+level_up.toml and clamp.toml). The clamp's extraction is the project's own, the kit's KLayout
 LVS deck for the ESD diodes and Magic for the wiring, since Magic has no ESD
 device. The top level is not drawn yet, so the channel's area is that of its
 blocks before their wiring.
@@ -901,8 +901,13 @@ blocks before their wiring.
      - 0
    * - enable
      - 1
-     - 12.5 x 29.9
-     - 375
+     - 20.0 x 29.9
+     - 598
+     - 0
+   * - level_up
+     - 6
+     - 34.0 x 26.6
+     - 904
      - 0
    * - clamp
      - 1
@@ -911,22 +916,23 @@ blocks before their wiring.
      - 0
    * - cap_array1
      - 1
-     - 569.2 x 104.7
-     - 59,595
-     - 34,494
+     - 472.2 x 216.8
+     - 102,373
+     - 48,381
    * - cap_array2
      - 1
-     - 664.4 x 100.7
-     - 66,905
-     - 38,999
+     - 469.4 x 241.5
+     - 113,360
+     - 57,256
    * - channel, blocks only
      -
      -
-     - 272,499
-     - 76,156
+     - 367,379
+     - 108,299
 
-The kit recommends at most 174,800 um2 of MIM on a chip (rule MIM.gR), so a
-chip holds two channels within it. The density rules of the metals, MIM and
+The banks that make the cutoff programmable raised the channel's MIM from
+76,156 um2 to 108,299 um2. The kit recommends at most 174,800 um2 of MIM on a
+chip (rule MIM.gR), so a chip holds one channel within it. The density rules of the metals, MIM and
 active belong to the chip's fill and are not checked on the blocks.
 
 .. image:: ota_layout.png
@@ -945,7 +951,16 @@ active belong to the chip's fill and are not checked on the blocks.
    :width: 30%
 
 .. image:: enable_layout.png
-   :width: 10%
+   :width: 15%
+
+.. image:: level_up_layout.png
+   :width: 25%
+
+.. image:: cap_array1_layout.png
+   :width: 90%
+
+.. image:: cap_array2_layout.png
+   :width: 90%
 
 Overload
 --------

@@ -106,21 +106,25 @@ Each leaf block is drawn by its own script in `layout/` and passes the kit's
 DRC with zero errors and an LVS match in its own configuration, with one row
 on the block alone at tt, slow and fast: `signoff/ota.toml` (ota
 113.4 x 146.5 um, ota_in 116.9 x 138.5 um; linear range), `signoff/caps.toml`
-(cap_array1 569.2 x 104.7 um, cap_array2 664.4 x 100.7 um; capacitance within
-the kit's 10%), `signoff/cmfb.toml` (252.5 x 128.5 um; sensed common mode
-within 5 mV of vcm), `signoff/bias.toml` (146.3 x 86.3 um; final current),
-`signoff/enable.toml` (12.5 x 29.9 um; threshold within 0.3 to 0.7 of vdd at
-3.0 and 3.6 V) and `signoff/clamp.toml` (49.4 x 42.9 um; forward drop at
-100 nA at most 0.7 V). The blocks of one channel cover 272,499 um2 before the
-top-level wiring, with 76,156 um2 of MIM, so a chip holds two channels within
-the kit's recommended 174,800 um2 of MIM (rule MIM.gR); the density rules
-belong to the chip's fill and are not checked here. The couplings of the
-mirrored OTA wiring hold within 1 fF of their mirrors (tests/test_coupling.py
-on `signoff extract signoff/ota.toml ota ota_in`).
+(cap_array1 472.2 x 216.8 um, cap_array2 469.4 x 241.5 um, common-centroid
+with their banks and switches; capacitance at codes 0, 32 and 63 within the
+kit's 10%), `signoff/cmfb.toml` (252.5 x 128.5 um; sensed common mode within
+5 mV of vcm), `signoff/bias.toml` (146.3 x 86.3 um; final current),
+`signoff/enable.toml` (20.0 x 29.9 um; threshold within 0.3 to 0.7 of vdd at
+3.0 and 3.6 V), `signoff/level_up.toml` (34.0 x 26.6 um; flips at 1.08 V in,
+static current, held state without vddd) and `signoff/clamp.toml`
+(49.4 x 42.9 um; forward drop at 100 nA at most 0.7 V). The blocks of one
+channel cover 367,379 um2 before the top-level wiring, with 108,300 um2 of
+MIM, so a chip holds one channel within the kit's recommended 174,800 um2 of
+MIM (rule MIM.gR); the density rules belong to the chip's fill and are not
+checked here. The couplings of the mirrored OTA wiring hold within 1 fF of
+their mirrors (tests/test_coupling.py on `signoff extract signoff/ota.toml
+ota ota_in`).
 
 Every configuration in `signoff/` ends `SIGNOFF PASS`. `signoff/pending`,
 which the test command prints, lists what is not met or not built: the
-programmable cutoff and the third-order mode, which are not built yet.
+third-order mode and the register that writes code and mode, which are not
+built yet.
 
 ## Ports
 

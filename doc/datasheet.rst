@@ -3,13 +3,14 @@ figgmclowpass datasheet
 
 figgmclowpass is a fully differential second-order low-pass channel for
 slow sensors on IHP SG13G2. It band-limits a bridge or electrochemical sensor
-ahead of a SAR ADC with a Butterworth response near 292 Hz, draws 1.17 uA
+ahead of a SAR ADC with a Butterworth response near 290 Hz, draws 1.17 uA
 from a 3.0 to 3.6 V supply, and takes a differential input of 1 Vpp at a
 common mode of 1.5 V. Its four OTAs are PMOS stages degenerated at their
 sources by megohm rhigh and rppd resistors and at their wells by the other
 source, so their transconductance stays within 5% of its peak over more than
-1 V of differential input. It powers down to under 1 nA and wakes to a
-defined state in under 6 ms.
+1 V of differential input. A six-bit code from the chip's 1.2 V logic trims
+the cutoff to 300 Hz within 2% at every corner. It powers down to under 1 nA
+and wakes to a defined state in under 6 ms.
 
 Every figure below names the run that made it and says whether it comes from
 the schematic, from the extracted channel (ext: every leaf block as extracted
@@ -124,88 +125,88 @@ Characteristics
      - 1.124
      - ext
      - ota_dc
-   * - cutoff (Hz)
-     - 200 to 450
+   * - cutoff, code 32, ADC load (Hz)
+     - 200 to 450 (208 to 432 centred)
      - 290.5
-     - 209.9
-     - 427.1
+     - 211.1
+     - 424.6
      - ext
      - channel_ac
    * - peaking (dB)
      - at most 1
      - 0.0000
-     - 0.0004
+     - 0.0008
      - 0.0000
      - ext
      - channel_ac
    * - passband gain at 50 Hz (dB)
      - -1 to 1 at tt
-     - 0.022
-     -
-     -
+     - 0.024
+     - 
+     - 
      - ext
      - channel_tran
    * - alias rejection at 4 kHz (dB)
      - at least 30
-     - 45.7
-     - 51.4
-     - 38.8
+     - 47.0
+     - 52.6
+     - 40.2
      - ext
      - channel_tran
    * - THD, 1 Vpp at 50 Hz (dBc)
      - at most -36
-     - -55.77
-     - -55.68
-     - -55.83
+     - -55.39
+     - -55.48
+     - -55.47
      - ext
      - channel_thd
    * - THD, 1 Vpp at 50 Hz, model (dBc)
      - at most -36
-     - -55.80
-     - -55.66
-     - -55.82
+     - -55.70
+     - -55.95
+     - -55.29
      - model
      - model
    * - model cutoff against the transistors' (%)
      - at most 5
-     - 0.165
-     - 0.153
-     - 0.181
+     - 0.161
+     - 0.150
+     - 0.174
      - model and ext
      - model
    * - offset sigma, 30 samples (mV)
      - at most 10
-     - 5.18 (sch 4.47)
-     -
-     -
+     - 3.46
+     - 
+     - 
      - ext
      - channel_offset
-   * - supply current (uA)
+   * - supply current, vdd and vddd (uA)
      - at most 2 at tt
      - 1.170
-     -
-     -
+     - 
+     - 
      - ext
      - channel_supply
-   * - power-down current (nA)
+   * - power-down current, vdd and vddd (nA)
      - at most 20 at fast
-     -
-     -
-     - 0.128
+     - 
+     - 
+     - 0.148
      - ext
      - channel_pd
    * - wake-up (ms)
      - at most 10
-     - 3.78
-     - 5.20
-     - 2.57
+     - 4.12
+     - 5.62
+     - 2.84
      - ext
      - channel_wake
    * - output common mode after wake-up (V)
      - 1.45 to 1.55
-     - 1.481
-     - 1.479
-     - 1.484
+     - 1.480
+     - 1.477
+     - 1.483
      - ext
      - channel_wake
    * - differential output after wake-up, 0.4 V in (V)
@@ -217,23 +218,23 @@ Characteristics
      - channel_wake
    * - common-mode loop 1 phase margin (deg)
      - at least 45
-     - 67.3
-     - 70.4
-     - 62.6
+     - 67.8
+     - 70.8
+     - 63.2
      - ext
      - cmfb_loop
    * - common-mode loop 2 phase margin (deg)
      - at least 45
-     - 80.2
-     - 81.1
-     - 78.9
+     - 80.7
+     - 81.6
+     - 79.5
      - ext
      - cmfb_loop
    * - bias start-up (us)
      - at most 1000
-     - 141.2
-     - 153.9
-     - 136.0
+     - 142.0
+     - 154.6
+     - 137.5
      - ext
      - bias_start
    * - bias current after start-up (nA)
@@ -245,9 +246,9 @@ Characteristics
      - bias_start
    * - bias start-up at 0 / 70 C (us)
      - at most 1000
-     - 136.1 / 148.0
-     - 153.9 / 166.5
-     - 124.8 / 136.0
+     - 136.7 / 149.4
+     - 154.6 / 168.0
+     - 125.5 / 137.5
      - ext
      - bias_start
    * - bias current at 0 / 70 C (nA)
@@ -259,72 +260,73 @@ Characteristics
      - bias_start
    * - gain into the switched ADC load (dB)
      - -1 to 1
-     - -0.407
-     - -0.474
+     - -0.406
+     - -0.471
      - -0.482
      - ext
      - adc_load
    * - output common mode, switched load (V)
      - 1.45 to 1.55
-     - 1.484
-     - 1.484
-     - 1.486
+     - 1.483
+     - 1.482
+     - 1.485
      - ext
      - adc_load
    * - overload recovery (ms)
      - at most 10
-     - 5.75
-     - 8.09
-     - 3.74
+     - 6.23
+     - 8.71
+     - 4.12
      - ext
      - overload
    * - output common mode after overload (V)
      - 1.45 to 1.55
-     - 1.481
-     - 1.479
-     - 1.484
+     - 1.480
+     - 1.477
+     - 1.483
      - ext
      - overload
    * - output above vadc, vadc and vcm lost (V)
      - at most 0.7
-     - 0.583
-     - 0.639
+     - 0.585
+     - 0.640
      - 0.497
      - ext
      - clamp
    * - current into vadc, vadc and vcm lost (uA)
      - at most 0.3
-     - 0.053
-     - 0.052
-     - 0.061
+     - 0.056
+     - 0.054
+     - 0.062
      - ext
      - clamp
    * - recovery after vadc and vcm return (ms)
      - at most 10
-     - 2.77
-     - 3.91
-     - 1.96
+     - 3.02
+     - 4.23
+     - 2.15
      - ext
      - clamp
    * - output common mode after their return (V)
      - 1.45 to 1.55
-     - 1.481
-     - 1.479
-     - 1.484
+     - 1.480
+     - 1.477
+     - 1.483
      - ext
      - clamp
 
 Rows with one corner are specified at that corner only; the THD at slow and
 fast is a row of the project's (thd_corners) beside the specification's at tt.
 Every row also holds at ss_bcs, the fourth sign-off corner: 1.112 V of linear
-range, 387.0 Hz, alias rejection 40.6 dB, THD -55.41 dBc on the transistors
-and -55.45 dBc from the model with 0.184% of cutoff error, wake-up 2.85 ms,
-phase margins 63.9 and 79.1 degrees, bias start-up 156.1 us to 102.0 nA,
-ADC-load gain -0.386 dB, overload recovery 4.17 ms, and the outputs 0.630 V
-above vadc with 0.036 uA into it and a recovery of 1.93 ms when vadc and vcm
-are lost. The offset figure is judged on the extracted channel; the
-schematic figure beside it is from signoff sim with ``--schematic``. Over
-200 samples the sigma is 5.57 mV with a 95% interval of 5.07 to 6.18 mV (``make mismatch``).
+range, 385.3 Hz, alias rejection 42.0 dB, THD -55.03 dBc on the transistors
+and -54.97 dBc from the model with 0.177% of cutoff error, wake-up 3.13 ms,
+phase margins 64.5 and 79.7 degrees, bias start-up 157.3 us to 102.0 nA,
+ADC-load gain -0.385 dB, overload recovery 4.58 ms, and the outputs 0.631 V
+above vadc with 0.038 uA into it and a recovery of 2.16 ms when vadc and vcm
+are lost. The offset figure is judged on the extracted channel; on the
+schematic the same 30 samples give 4.43 mV (signoff sim with ``--schematic``).
+Over 200 samples of the extracted channel the sigma is given in
+doc/design.rst (``make mismatch``).
 
 The clamp rows judge the time from 0.2 ms after vadc reaches 0 V to its
 return. The charge of the output nodes leaves through the clamp while vadc

@@ -3,7 +3,8 @@ Channel design
 
 figgmclowpass is a fully differential second-order gm-C low-pass channel on
 IHP SG13G2. Four body-degenerated OTAs and two cap_cmim integrators form a
-two-integrator biquad with a Butterworth response near 292 Hz. Each integrator
+two-integrator biquad with a Butterworth response near 290 Hz at its default
+code. Each integrator
 node has its own common-mode feedback, a beta-multiplier bias feeds every tail
 and load, and the enable input powers the channel down with every integrator
 node grounded. Every device is sg13_hv and every passive is the kit's.
@@ -294,8 +295,8 @@ its whole area.
 
 The channel then has 1.81 x 2.63 = 4.8 mV, against the specification's 10 mV.
 The load area is 300 um2 rather than the 350 um2 of the first plan, which
-costs 0.2 mV. The channel_offset bench gives 4.47 mV over 30 samples on the
-schematic (signoff sim, tt) and 5.18 mV on the extracted channel (signoff run,
+costs 0.2 mV. The channel_offset bench gives 4.43 mV over 30 samples on the
+schematic (signoff sim, tt) and 3.46 mV on the extracted channel (signoff run,
 tt). The extracted netlist names and orders its devices differently, so the
 same seeds give other draws, and a sigma from 30 samples is uncertain by about
 13%. Over 200 samples the sigma is 5.57 mV (below).
@@ -912,35 +913,41 @@ and the transistor channel's AC at each corner.
      - 115 / 61
      - 120 / 61
      - 115 / 61
-   * - modelled channel DC gain (dB)
-     - 0.050
-     - 0.155
-     - -0.167
-     - -0.041
-   * - modelled cutoff (Hz)
-     - 290.94
-     - 210.17
-     - 427.87
-     - 387.70
-   * - transistor cutoff (Hz)
-     - 290.46
-     - 209.85
-     - 427.10
-     - 386.99
+   * - modelled channel DC gain, ADC load (dB)
+     - -0.361
+     - -0.362
+     - -0.476
+     - -0.384
+   * - modelled cutoff, code 32 (Hz)
+     - 290.97
+     - 211.42
+     - 425.37
+     - 385.99
+   * - transistor cutoff, code 32 (Hz)
+     - 290.50
+     - 211.10
+     - 424.63
+     - 385.30
    * - cutoff_error_pct (%), at most 5
-     - 0.165
-     - 0.153
-     - 0.181
-     - 0.184
+     - 0.161
+     - 0.150
+     - 0.174
+     - 0.177
+   * - cutoff error at code 0 / 63 (%), at most 5
+     - 0.318 / 0.116
+     - 0.297 / 0.109
+     - 0.348 / 0.114
+     - 0.346 / 0.118
    * - thd_dbc of the model (dBc), at most -36
-     - -55.80
-     - -55.66
-     - -55.82
-     - -55.45
+     - -55.70
+     - -55.95
+     - -55.29
+     - -54.97
 
-The transistor channel gives -55.77, -55.68, -55.83 and -55.41 dBc at tt,
+The transistor channel gives -55.39, -55.48, -55.47 and -55.03 dBc at tt,
 slow, fast and ss_bcs (channel_thd, rows thd and thd_corners of the same
-run), within 0.05 dB of the model.
+run), within 0.5 dB of the model. The modelled channel keeps the banks, their
+switches and the level shifters, so it runs every code.
 
 Corners and crossings
 ---------------------

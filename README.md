@@ -25,74 +25,80 @@ chip can be trimmed to 300 Hz at any corner; code 32 is the default.
 
 ## Results
 
-The corners are tt (typical, 3.3 V, 27 C), slow (ss, wcs passives, 3.0 V,
-0 C) and fast (ff, bcs passives, 3.6 V, 70 C). Sign-off also judges every
-row at ss_bcs (ss transistors, bcs passives, 3.0 V, 0 C), a crossing where
-bias_start once stalled; its figures follow the table. Every leaf block is
-drawn. The extracted columns (ext) are from `signoff run signoff/channel.toml`,
+The corners are tt (typical, 3.3 V, 27 C, vddd 1.2 V), slow (ss, wcs
+passives, 3.0 V, 0 C, vddd 1.08 V), fast (ff, bcs passives, 3.6 V, 70 C,
+vddd 1.32 V) and ss_bcs (ss transistors, bcs passives, 3.0 V, 0 C, vddd
+1.08 V), a crossing where bias_start once stalled. Every leaf block is
+drawn, and every figure below is from `signoff run signoff/channel.toml`,
 which simulates every leaf block as extracted from its layout (capacitance
 only) under the hand-written top level with its estimated wire loads;
 signoff's own table marks these figures "on the schematic", since the top
-level is a schematic. The schematic columns (sch) are from `signoff sim
-signoff/channel.toml BENCH --schematic` with the same benches. Every schematic
-is simulated with the kit's junction areas and the estimated wire loads of
-`cells/channel.spice`.
+level is a schematic. Every figure is at the default code 32 unless the row
+names another code, and channel_ac and the model's AC carry the ADC's 2 pF
+and its switched load of 125 Mohm to vcm a side.
 
-| row | limit | tt sch | tt ext | slow sch | slow ext | fast sch | fast ext | bench |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ota_linear_range (V) | at least 0.8 | 1.238 | 1.238 | 1.336 | 1.335 | 1.124 | 1.124 | ota_dc |
-| ota_linear_range_stretch (V) | at least 1.0, stretch | 1.238 | 1.238 | 1.336 | 1.335 | 1.124 | 1.124 | ota_dc |
-| ota_linear_range_temp_ends (V), 0 / 70 C | at least 1.0 |  | 1.212 / 1.259 (c) |  | 1.336 / 1.366 (c) |  | 1.059 / 1.124 (c) | ota_dc |
-| cutoff (Hz) | 200 to 450 | 292.0 | 290.5 | 210.8 | 209.9 | 429.6 | 427.1 | channel_ac |
-| peaking (dB) | at most 1 | 0.0000 | 0.0000 | 0.0003 | 0.0004 | 0.0000 | 0.0000 | channel_ac |
-| offset_sigma (mV), 30 samples at tt | at most 10 | 4.47 | 5.18 |  |  |  |  | channel_offset |
-| offset mean (mV), 30 samples at tt |  | -0.03 | 0.53 |  |  |  |  | channel_offset |
-| thd (dBc) | at most -36 at tt | -55.80 | -55.77 |  |  |  |  | channel_thd |
-| thd_corners (dBc) | at most -36 |  |  | -55.70 | -55.68 | -55.86 | -55.83 | channel_thd |
-| supply_current (uA) | at most 2 at tt | 1.169 | 1.170 |  |  |  |  | channel_supply |
-| powerdown_current (nA) | at most 20 at fast |  |  |  |  | 0.274 | 0.128 | channel_pd |
-| wakeup (ms) | at most 10 | 3.76 | 3.78 | 5.17 | 5.20 | 2.55 | 2.57 | channel_wake |
-| wake_final_cm (V) | 1.45 to 1.55 | 1.481 | 1.481 | 1.479 | 1.479 | 1.484 | 1.484 | channel_wake |
-| wake_final_vdiff (V) | 0.36 to 0.44 | 0.402 | 0.402 | 0.407 | 0.407 | 0.391 | 0.391 | channel_wake |
-| passband_gain (dB) | -1 to 1 at tt | 0.022 | 0.022 |  |  |  |  | channel_tran |
-| alias_rejection (dB) | at least 30 | 45.6 | 45.7 | 51.3 | 51.4 | 38.7 | 38.8 | channel_tran |
-| cmfb1_phase_margin (deg) | at least 45 | 67.8 | 67.3 | 70.9 | 70.4 | 63.2 | 62.6 | cmfb_loop |
-| cmfb2_phase_margin (deg) | at least 45 | 80.1 | 80.2 | 81.1 | 81.1 | 78.8 | 78.9 | cmfb_loop |
-| bias_startup (us) | at most 1000 | 148.7 | 141.2 | 159.1 | 153.9 | 142.7 | 136.0 | bias_start |
-| bias_final_current (nA) | 50 to 150 | 99.8 | 99.8 | 82.6 | 82.6 | 127.4 | 127.4 | bias_start |
-| bias_startup_temp_ends (us), 0 / 70 C | at most 1000 | 145.1 / 154.1 | 136.1 / 148.0 | 159.1 / 169.3 | 153.9 / 166.5 | 133.8 / 142.7 | 124.8 / 136.0 | bias_start |
-| bias_final_current_temp_ends (nA), 0 / 70 C | 50 to 150 | 90.5 / 114.9 | 90.5 / 114.9 | 82.6 / 104.9 | 82.6 / 104.9 | 100.4 / 127.4 | 100.4 / 127.4 | bias_start |
-| adc_load_gain (dB) | -1 to 1 | -0.407 | -0.407 | -0.474 | -0.474 | -0.482 | -0.482 | adc_load |
-| adc_load_final_cm (V) | 1.45 to 1.55 | 1.484 | 1.484 | 1.483 | 1.484 | 1.486 | 1.486 | adc_load |
-| overload_recovery (ms) | at most 10 | 5.72 | 5.75 | 8.05 | 8.09 | 3.71 | 3.74 | overload |
-| overload_final_cm (V) | 1.45 to 1.55 | 1.481 | 1.481 | 1.479 | 1.479 | 1.484 | 1.484 | overload |
-| clamp_above_vadc (V) | at most 0.7 | 0.583 | 0.583 | 0.639 | 0.639 | 0.497 | 0.497 | clamp |
-| clamp_adc_current (uA) | at most 0.3 | 0.053 | 0.053 | 0.051 | 0.052 | 0.061 | 0.061 | clamp |
-| clamp_recovery (ms) | at most 10 | 2.75 | 2.77 | 3.88 | 3.91 | 1.95 | 1.96 | clamp |
-| clamp_final_cm (V) | 1.45 to 1.55 | 1.481 | 1.481 | 1.479 | 1.479 | 1.484 | 1.484 | clamp |
-| thd_model (dBc) | at most -36 | -55.83 (m) | -55.80 (m) | -55.68 (m) | -55.66 (m) | -55.86 (m) | -55.82 (m) | model |
-| model_cutoff_agreement (%) | at most 5 | 0.126 (m) | 0.165 (m) | 0.117 (m) | 0.153 (m) | 0.138 (m) | 0.181 (m) | model |
+| row | limit | tt | slow | fast | ss_bcs | bench |
+| --- | --- | --- | --- | --- | --- | --- |
+| ota_linear_range (V) | at least 0.8 | 1.238 | 1.335 | 1.124 | 1.112 | ota_dc |
+| ota_linear_range_stretch (V) | at least 1.0, stretch | 1.238 | 1.335 | 1.124 | 1.112 | ota_dc |
+| cutoff (Hz), code 32, ADC load | 200 to 450 | 290.5 | 211.1 | 424.6 | 385.3 | channel_ac |
+| cutoff_centred (Hz) | 208 to 432 | 290.5 | 211.1 | 424.6 | 385.3 | channel_ac |
+| peaking (dB) | at most 1 | 0.0000 | 0.0008 | 0.0000 | 0.0000 | channel_ac |
+| offset_sigma (mV), 30 samples at tt | at most 10 | 3.46 |  |  |  | channel_offset |
+| thd (dBc) | at most -36 at tt | -55.39 |  |  |  | channel_thd |
+| thd_corners (dBc) | at most -36 |  | -55.48 | -55.47 | -55.03 | channel_thd |
+| supply_current (uA), vdd and vddd | at most 2 at tt | 1.170 |  |  |  | channel_supply |
+| powerdown_current (nA), vdd and vddd | at most 20 at fast |  |  | 0.148 |  | channel_pd |
+| wakeup (ms) | at most 10 | 4.12 | 5.62 | 2.84 | 3.13 | channel_wake |
+| wake_final_cm (V) | 1.45 to 1.55 | 1.480 | 1.477 | 1.483 | 1.481 | channel_wake |
+| wake_final_vdiff (V) | 0.36 to 0.44 | 0.402 | 0.407 | 0.391 | 0.397 | channel_wake |
+| passband_gain (dB) | -1 to 1 at tt | 0.024 |  |  |  | channel_tran |
+| alias_rejection (dB) | at least 30 | 47.0 | 52.6 | 40.2 | 42.0 | channel_tran |
+| cmfb1_phase_margin (deg) | at least 45 | 67.8 | 70.8 | 63.2 | 64.5 | cmfb_loop |
+| cmfb2_phase_margin (deg) | at least 45 | 80.7 | 81.6 | 79.5 | 79.7 | cmfb_loop |
+| bias_startup (us) | at most 1000 | 142.0 | 154.6 | 137.5 | 157.3 | bias_start |
+| bias_final_current (nA) | 50 to 150 | 99.8 | 82.6 | 127.4 | 102.0 | bias_start |
+| adc_load_gain (dB) | -1 to 1 | -0.406 | -0.471 | -0.482 | -0.385 | adc_load |
+| adc_load_final_cm (V) | 1.45 to 1.55 | 1.483 | 1.482 | 1.485 | 1.483 | adc_load |
+| overload_recovery (ms) | at most 10 | 6.23 | 8.71 | 4.12 | 4.58 | overload |
+| overload_final_cm (V) | 1.45 to 1.55 | 1.480 | 1.477 | 1.483 | 1.481 | overload |
+| clamp_above_vadc (V) | at most 0.7 | 0.585 | 0.640 | 0.497 | 0.631 | clamp |
+| clamp_adc_current (uA) | at most 0.3 | 0.056 | 0.054 | 0.062 | 0.038 | clamp |
+| clamp_recovery (ms) | at most 10 | 3.02 | 4.23 | 2.15 | 2.16 | clamp |
+| clamp_final_cm (V) | 1.45 to 1.55 | 1.480 | 1.477 | 1.483 | 1.481 | clamp |
+| thd_model (dBc) | at most -36 | -55.70 (m) | -55.95 (m) | -55.29 (m) | -54.97 (m) | model |
+| model_cutoff_agreement (%) | at most 5 | 0.161 (m) | 0.150 (m) | 0.174 (m) | 0.177 (m) | model |
+| peaking_code0 (dB) | at most 0.1 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | channel_ac |
+| peaking_code63 (dB) | at most 0.1 | 0.0002 | 0.0013 | 0.0000 | 0.0000 | channel_ac |
+| gain_gap_code0 (dB) | -0.1 to 0.1 | -0.0000 | -0.0000 | 0.0000 | -0.0000 | channel_ac |
+| gain_gap_code63 (dB) | -0.1 to 0.1 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | channel_ac |
+| code_range_low, f(0)/f(32) | at least 1.45 | 1.918 | 1.921 | 1.915 | 1.915 | channel_ac |
+| code_range_high, f(32)/f(63) | at least 1.45 | 1.462 | 1.463 | 1.461 | 1.461 | channel_ac |
+| cmfb1_phase_margin_code0 (deg) | at least 45 | 67.8 | 70.8 | 63.2 | 64.5 | cmfb_loop |
+| cmfb1_phase_margin_code63 (deg) | at least 45 | 67.8 | 70.8 | 63.2 | 64.5 | cmfb_loop |
+| cmfb2_phase_margin_code0 (deg) | at least 45 | 80.7 | 81.6 | 79.5 | 79.7 | cmfb_loop |
+| cmfb2_phase_margin_code63 (deg) | at least 45 | 80.7 | 81.6 | 79.5 | 79.7 | cmfb_loop |
+| model_cutoff_agreement_code0 (%) | at most 5 | 0.318 (m) | 0.297 (m) | 0.348 (m) | 0.346 (m) | model |
+| model_cutoff_agreement_code63 (%) | at most 5 | 0.116 (m) | 0.109 (m) | 0.114 (m) | 0.118 (m) | model |
+| trimmed_error (%) | -2 to 2 | -0.244 | +0.468 | -0.009 | +0.155 | trim |
+| code_step_size (%) | at most 3 | 2.800 | 2.812 | 2.797 | 2.797 | trim |
+| default_code | 32 | 32 | 32 | 32 | 32 | trim |
+| default_cutoff (%) | -0.5 to 0.5 | 0.00005 | 0.00007 | -0.00003 | -0.00001 | trim |
+| code_step_settle (ms) | at most 10 | 5.33 | 7.32 | 3.63 | 4.03 | code_step |
+| code_step_cm_low (V) | at least 1.45 | 1.480 | 1.479 | 1.482 | 1.481 | code_step |
+| code_step_cm_high (V) | at most 1.55 | 1.489 | 1.489 | 1.489 | 1.492 | code_step |
 
-(c) From `signoff run signoff/ota.toml`, the OTAs alone, extracted. (m) The
-Verilog-A model fitted at that corner to the OTAs of that column, by the
-model bench, which also runs the transistor channel's AC for the cutoff it
-is compared with.
+(m) The Verilog-A model fitted at that corner to the OTAs of that column, by
+the model bench, which also runs the transistor channel's AC for the cutoff
+it is compared with. The bias start-up at 0 and 70 C (bias_startup_temp_ends
+and bias_final_current_temp_ends) lies between 125.5 and 168.0 us, to 82.6 to
+129.5 nA, at every corner. The OTAs alone (`signoff run signoff/ota.toml`,
+extracted) keep at least 1.059 V of linear range at 0 and 70 C.
 
-At ss_bcs, extracted (`signoff run signoff/channel.toml`): linear range
-1.112 V, cutoff 387.0 Hz, peaking 0.000 dB, THD -55.41 dBc on the transistors,
-wake-up 2.85 ms with final common mode 1.482 V and differential output
-0.397 V, alias rejection 40.6 dB, phase margins 63.9 and 79.1 degrees, bias
-start-up 156.1 us to 102.0 nA (166.0 us to 129.5 nA at 70 C), ADC-load gain
--0.386 dB with final common mode 1.485 V, overload recovery 4.17 ms with final
-common mode 1.482 V, the outputs 0.630 V above vadc with 0.036 uA into it and
-a recovery of 1.93 ms when vadc and vcm are lost, and from the model
--55.45 dBc of THD with a cutoff 0.184% from the transistors'. The linear
-range there is the lowest of the four sign-off corners.
-
-The clamp rows judge the time from 0.2 ms after vadc reaches 0 V to its
-return, once the output nodes have discharged through the clamp; over the
-whole time at 0 V the outputs reach 0.724 V above vadc at slow and the
-discharge peaks at 1.0 to 1.45 uA (doc/design.rst).
+The trim search finds code 30 at tt, 12 at slow, 60 at fast and 51 at
+ss_bcs. The schematic figures of earlier releases were not rerun for this
+one; the offset of the schematic over 30 samples at tt is 4.43 mV (`signoff
+sim signoff/channel.toml channel_offset --schematic --samples 30`).
 
 The 30-sample offset is one draw of a spread: over 200 samples at tt
 (`make mismatch`, every block extracted) the sigma is 5.57 mV with a 95%

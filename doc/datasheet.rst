@@ -698,20 +698,20 @@ writes the table, with every row's verdict that is not met).
      - fast, 1.3 V
      - fast, 1.7 V
    * - channel_ac
-     - cutoff_hz 209.8, peaking_db 0.0004032
-     - cutoff_hz 209.9, peaking_db 0.0004182
-     - cutoff_hz 427, peaking_db 0
-     - cutoff_hz 427.1, peaking_db 0
+     - cutoff_hz 211.1, peaking_db 0.0007655
+     - cutoff_hz 211.1, peaking_db 0.000784
+     - cutoff_hz 424.6, peaking_db 0
+     - cutoff_hz 424.6, peaking_db 0
    * - channel_thd
-     - thd_dbc -55.67
-     - thd_dbc -55.68
-     - thd_dbc -55.77
-     - thd_dbc -55.83
+     - thd_dbc -55.48
+     - thd_dbc -55.48
+     - thd_dbc -55.41
+     - thd_dbc -55.47
    * - channel_wake
-     - wake_ms 5.202, final_cm_v 1.479, final_vdiff_v 0.4067
-     - wake_ms 5.203, final_cm_v 1.479, final_vdiff_v 0.4068
-     - wake_ms 2.586, final_cm_v 1.484, final_vdiff_v 0.3914
-     - wake_ms 2.567, final_cm_v 1.484, final_vdiff_v 0.3915
+     - wake_ms 5.619, final_cm_v 1.477, final_vdiff_v 0.4065
+     - wake_ms 5.619, final_cm_v 1.477, final_vdiff_v 0.4066
+     - wake_ms 2.841, final_cm_v 1.483, final_vdiff_v 0.3913
+     - wake_ms 2.841, final_cm_v 1.483, final_vdiff_v 0.3914
 
 .. common mode table end
 

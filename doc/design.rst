@@ -299,7 +299,7 @@ costs 0.2 mV. The channel_offset bench gives 4.43 mV over 30 samples on the
 schematic (signoff sim, tt) and 3.46 mV on the extracted channel (signoff run,
 tt). The extracted netlist names and orders its devices differently, so the
 same seeds give other draws, and a sigma from 30 samples is uncertain by about
-13%. Over 200 samples the sigma is 5.57 mV (below).
+13%. Over 200 samples the sigma is 4.94 mV (below).
 
 Common-mode feedback
 --------------------
@@ -992,33 +992,47 @@ at fast_3v0), and the lowest linear range is 1.059 V at ff_bcs_cold.
      - linear_range_v 1.301
      - linear_range_v 1.059
    * - channel_ac
-     - cutoff_hz 209.8, peaking_db 0.0004127
-     - cutoff_hz 426.9, peaking_db 0
-     - cutoff_hz 234.1, peaking_db 0
-     - cutoff_hz 387, peaking_db 0
-     - cutoff_hz 212.8, peaking_db 0.0007713
-     - cutoff_hz 398.4, peaking_db 0
+     - cutoff_hz 211.1, peaking_db 0.0007774, range_low 1.921, range_high 1.462
+     - cutoff_hz 424.4, peaking_db 0, range_low 1.915, range_high 1.461
+     - cutoff_hz 235, peaking_db 7.861e-06, range_low 1.921, range_high 1.463
+     - cutoff_hz 385.3, peaking_db 0, range_low 1.915, range_high 1.461
+     - cutoff_hz 214, peaking_db 0.001248, range_low 1.921, range_high 1.463
+     - cutoff_hz 396.3, peaking_db 1.571e-06, range_low 1.916, range_high 1.462
    * - cmfb_loop
-     - pm1_deg 70.43, pm2_deg 81.12
-     - pm1_deg 62.55, pm2_deg 78.84
-     - pm1_deg 69.46, pm2_deg 80.94
-     - pm1_deg 63.91, pm2_deg 79.11
-     - pm1_deg 70.37, pm2_deg 81.1
-     - pm1_deg 63.81, pm2_deg 79.07
+     - no figures: cmfb_loop at slow: cm1_op_v=1.4686, cm2_op_v=1.4769, cm1_v=1.4686, cm2_v=1.4769, vcm_v=1.5, cm1_peak_v=1.6648, cm2_peak_v=1.4769, cm1_offset_mv=-31.393, cm2_offset_mv=-23.112, overshoot1_mv=196.23, overshoot2_mv=0.021, 
+     - no figures: cmfb_loop at fast_3v0: cm1_op_v=1.4741, cm2_op_v=1.4802, cm1_v=1.4741, cm2_v=1.4802, vcm_v=1.5, cm1_peak_v=1.7309, cm2_peak_v=1.4802, cm1_offset_mv=-25.862, cm2_offset_mv=-19.838, overshoot1_mv=256.79, overshoot2_mv=0, loop
+     - no figures: cmfb_loop at ff_wcs: cm1_op_v=1.4731, cm2_op_v=1.4802, cm1_v=1.4731, cm2_v=1.4802, vcm_v=1.5, cm1_peak_v=1.6796, cm2_peak_v=1.4802, cm1_offset_mv=-26.869, cm2_offset_mv=-19.826, overshoot1_mv=206.48, overshoot2_mv=0.003, 
+     - no figures: cmfb_loop at ss_bcs: cm1_op_v=1.4739, cm2_op_v=1.4809, cm1_v=1.4739, cm2_v=1.4809, vcm_v=1.5, cm1_peak_v=1.7356, cm2_peak_v=1.4809, cm1_offset_mv=-26.086, cm2_offset_mv=-19.117, overshoot1_mv=261.71, overshoot2_mv=0, loop
+     - no figures: cmfb_loop at tt_wcs_cold: cm1_op_v=1.4691, cm2_op_v=1.4779, cm1_v=1.4691, cm2_v=1.4778, vcm_v=1.5, cm1_peak_v=1.6587, cm2_peak_v=1.4778, cm1_offset_mv=-30.883, cm2_offset_mv=-22.18, overshoot1_mv=189.54, overshoot2_mv=0.018, l
+     - no figures: cmfb_loop at ff_bcs_cold: cm1_op_v=1.4781, cm2_op_v=1.4857, cm1_v=1.4781, cm2_v=1.4857, vcm_v=1.5, cm1_peak_v=1.7567, cm2_peak_v=1.4857, cm1_offset_mv=-21.929, cm2_offset_mv=-14.34, overshoot1_mv=278.64, overshoot2_mv=0, loop1
    * - bias_start
-     - start_us 153.9, final_na 82.62
-     - start_us 155.2, final_na 126.8
-     - start_us 131.6, final_na 103.3
-     - start_us 156.1, final_na 102
-     - start_us 147, final_na 81.78
-     - start_us 124.8, final_na 100.4
+     - no figures: bias_start at slow: final_na printed 82.624 and 82.625
+     - start_us 157, final_na 126.8
+     - start_us 132.6, final_na 103.3
+     - start_us 157.3, final_na 102
+     - no figures: bias_start at tt_wcs_cold: final_na printed 81.782 and 81.783
+     - start_us 125.5, final_na 100.4
    * - channel_wake
-     - wake_ms 5.203, final_cm_v 1.479, final_vdiff_v 0.4067
-     - wake_ms 2.59, final_cm_v 1.481, final_vdiff_v 0.3914
-     - wake_ms 4.652, final_cm_v 1.482, final_vdiff_v 0.4023
-     - wake_ms 2.853, final_cm_v 1.482, final_vdiff_v 0.3972
-     - wake_ms 5.155, final_cm_v 1.48, final_vdiff_v 0.4078
-     - wake_ms 2.781, final_cm_v 1.487, final_vdiff_v 0.3996
+     - wake_ms 5.62, final_cm_v 1.477, final_vdiff_v 0.4065
+     - wake_ms 2.867, final_cm_v 1.48, final_vdiff_v 0.3913
+     - wake_ms 5.053, final_cm_v 1.48, final_vdiff_v 0.4021
+     - wake_ms 3.132, final_cm_v 1.481, final_vdiff_v 0.3971
+     - wake_ms 5.585, final_cm_v 1.478, final_vdiff_v 0.4076
+     - wake_ms 3.078, final_cm_v 1.486, final_vdiff_v 0.3995
+   * - trim
+     - code 12, trimmed_error_pct 0.468, max_step_pct 2.812, default_code 32
+     - code 60, trimmed_error_pct -0.051, max_step_pct 2.798, default_code 32
+     - code 17, trimmed_error_pct 0.948, max_step_pct 2.803, default_code 32
+     - code 51, trimmed_error_pct 0.155, max_step_pct 2.797, default_code 32
+     - code 13, trimmed_error_pct -0.297, max_step_pct 2.802, default_code 32
+     - code 54, trimmed_error_pct -0.487, max_step_pct 2.798, default_code 32
+   * - level_up
+     - rise_delay_ns 80.44, fall_delay_ns 23.82, held_high_frac 1, held_low_frac 7.093e-07
+     - rise_delay_ns 76.36, fall_delay_ns 14.32, held_high_frac 1, held_low_frac -4.879e-07
+     - rise_delay_ns 68.49, fall_delay_ns 9.438, held_high_frac 1, held_low_frac 6.179e-07
+     - rise_delay_ns 71.6, fall_delay_ns 23.01, held_high_frac 1, held_low_frac 1.08e-06
+     - rise_delay_ns 73.39, fall_delay_ns 18.07, held_high_frac 1, held_low_frac 5.192e-07
+     - rise_delay_ns 49.41, fall_delay_ns 8.156, held_high_frac 1, held_low_frac 1.059e-06
 
 .. crossings table end
 
@@ -1038,43 +1052,62 @@ is from the chi-squared distribution with 199 degrees of freedom.
    :header-rows: 1
 
    * - figure
+     - samples
      - mean
      - sigma
      - sigma, 95% interval
      - lowest
      - highest
    * - offset (mV)
-     - -0.6838
-     - 5.57
-     - 5.072 to 6.177
-     - -19.05
-     - 11.87
+     - 200
+     - 0.1992
+     - 4.936
+     - 4.495 to 5.474
+     - -13.19
+     - 12.36
    * - cutoff (Hz)
-     - 289.6
-     - 0.6222
-     - 0.5666 to 0.69
-     - 287.7
-     - 291.2
+     - 200
+     - 283.8
+     - 0.6335
+     - 0.5769 to 0.7025
+     - 282.1
+     - 285.5
    * - output common mode (V)
-     - 1.479
-     - 0.008647
-     - 0.007875 to 0.009589
-     - 1.457
-     - 1.51
+     - 200
+     - 1.48
+     - 0.00883
+     - 0.008041 to 0.009792
+     - 1.455
+     - 1.5
+   * - offset at code 0 (mV)
+     - 30
+     - 1.396
+     - 3.46
+     - 2.756 to 4.654
+     - -6.284
+     - 11.13
+   * - offset at code 63 (mV)
+     - 30
+     - 1.396
+     - 3.461
+     - 2.756 to 4.654
+     - -6.284
+     - 11.13
 
 .. mismatch table end
 
-Over the 200 samples the offset sigma is 5.57 mV, with its 95% interval of
-5.07 to 6.18 mV under the 10 mV row and inside the plan's budget of about
-6 mV, and the largest offset of a sample is 19.0 mV. The same run before the
-OTA wiring was mirrored and the other blocks drawn gave 4.87 mV (4.44 to
-5.41 mV). The transistors and their sizes did not change, and the two
-intervals overlap. The dummies of the pair rows and the split units of cmfb
-are devices of their own, which may move the fixed seeds onto other devices;
-the difference was not traced further. Mismatch moves the cutoff by a
-sigma of only 0.62 Hz, since G and C are set by like devices on each side,
-and the output common mode by a sigma of 8.6 mV, with every sample between
-1.457 and 1.510 V.
+Over the 200 samples the offset sigma is 4.94 mV, with its 95% interval of
+4.50 to 5.47 mV under the 10 mV row and inside the plan's budget of about
+6 mV, and the largest offset of a sample is 13.2 mV. The same run on the
+channel before its banks and level shifters gave 5.57 mV (5.07 to 6.18 mV);
+the OTAs did not change, and the added devices move the fixed seeds onto
+other draws. At codes 0 and 63 the 30 samples give the offset of the 30 of
+sign-off at code 32, 3.46 mV, to the microvolt: the banks switch only
+capacitance, so no code moves a DC figure. Mismatch moves the cutoff by a
+sigma of only 0.63 Hz, since G and C are set by like devices on each side,
+and the output common mode by a sigma of 8.8 mV, with every sample between
+1.455 and 1.500 V. channel_offset carries no ADC load, so its cutoff sits
+near 284 Hz.
 
 Simulation settings
 -------------------

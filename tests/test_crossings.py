@@ -62,6 +62,24 @@ def test_a_figure_printed_twice_alike_is_read():
     assert figures == {"ugf1_hz": 1526.0, "pm1_deg": 70.8}
 
 
-def test_a_figure_printed_twice_unlike_fails():
+def test_a_figure_printed_twice_unlike_is_a_range():
+    figures, _ = crossings.parse("bias_start", "slow", "bias_start slow: final_na=82.624..82.625, start_us=154.6\n")
+    assert figures["final_na"] == (82.624, 82.625)
+    assert crossings.cell(["final_na"], figures, {}, "") == "final_na 82.62 to 82.62"
+
+
+def test_a_shortened_line_is_read():
+    figures, _ = crossings.parse("cmfb_loop", "slow", "cmfb_loop slow: cm1_v=1.47, cm2_v=1.48 and 12 more\n")
+    assert figures == {"cm1_v": 1.47, "cm2_v": 1.48}
+
+
+def test_figures_left_out_come_from_the_logs(tmp_path):
+    runs = tmp_path / "spec" / "cmfb_loop" / "slow"
+    runs.mkdir(parents=True)
+    (runs / "run.log").write_text("pm1_deg = 70.8\npm2_deg = 81.6\npm1_deg = 70.9\nugf1_hz             =  2.0e+03\n")
+    assert crossings.logged(tmp_path, "cmfb_loop", "slow", {"pm1_deg", "pm2_deg"}) == {"pm1_deg": 70.8, "pm2_deg": 81.6}
+
+
+def test_garbled_range_fails():
     with pytest.raises(crossings.RunError):
-        crossings.parse("cmfb_loop", "slow", "cmfb_loop slow: ugf1_hz=1526..1530, pm1_deg=70.8\n")
+        crossings.parse("cmfb_loop", "slow", "cmfb_loop slow: ugf1_hz=1526..15x0\n")

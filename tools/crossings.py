@@ -43,6 +43,7 @@ SHOWN = {
 
 # a figure printed more than once shows as its lowest and highest value
 FIGURE = re.compile(r"^(?P<name>[A-Za-z_][\w.]*)=(?P<value>[-+0-9.eE]+?|nan|inf)(?:\.\.(?P<high>[-+0-9.eE]+))?$")
+LOGGED = re.compile(r"^(?P<name>\w+)\s*=\s*(?P<value>[-+]?\d[-+0-9.eE]*)\s*$")
 ROW = re.compile(r"^row (?P<row>\w+), (?P<verdict>[^:]+?)(?: on the [a-z ]+)?: ")
 
 
@@ -57,7 +58,8 @@ def parse(bench, corner, text):
     if len(lines) != 1:
         raise RunError(f"{bench} at {corner}: no line of figures")
     figures = {}
-    body = lines[0][len(head):].strip()
+    # signoff shortens a long line to its first figures and "and N more"
+    body = re.sub(r" and \d+ more$", "", lines[0][len(head):].strip())
     for item in body.split(", "):
         match = FIGURE.match(item.strip())
         if not match:
@@ -67,9 +69,7 @@ def parse(bench, corner, text):
             high = float(match["high"]) if match["high"] else low
         except ValueError:
             raise RunError(f"{bench} at {corner}: {item.strip()}") from None
-        if low != high:
-            raise RunError(f"{bench} at {corner}: {match['name']} printed {low:g} and {high:g}")
-        figures[match["name"]] = low
+        figures[match["name"]] = low if low == high else (low, high)
     rows = {}
     for line in text.splitlines():
         match = ROW.match(line)
@@ -91,6 +91,9 @@ def simulate(config, bench, corner, folder, at=None):
         figures, rows = parse(bench, label, result.stdout + result.stderr)
     except RunError as error:
         return None, {}, str(error)
+    missing = set(SHOWN.get(bench, ())) - set(figures)
+    if missing and not at:
+        figures.update(logged(Path(folder), bench, corner, missing))
     return figures, rows, ""
 
 
@@ -99,10 +102,31 @@ def run(bench, corner):
     return (bench, corner, *simulate(config, bench, corner, ROOT / "build" / "crossings" / f"{bench}_{corner}"))
 
 
+def value(figure):
+    if isinstance(figure, tuple):
+        return f"{figure[0]:.4g} to {figure[1]:.4g}"
+    return f"{figure:.4g}"
+
+
+def logged(folder, bench, corner, names):
+    """Figures named in names that the bench's logs print as name = number,
+    for those that signoff's shortened line leaves out."""
+    found = {}
+    for log in ("run.log", "post.log", "command.log"):
+        path = folder / "spec" / bench / corner / log
+        if not path.is_file():
+            continue
+        for line in path.read_text(errors="replace").splitlines():
+            match = LOGGED.match(line)
+            if match and match["name"] in names:
+                found.setdefault(match["name"], float(match["value"]))
+    return found
+
+
 def cell(shown_names, figures, rows, error):
     if figures is None:
         return "no figures: " + error.replace("|", "/")
-    shown = [f"{name} {figures[name]:.4g}" for name in shown_names if name in figures]
+    shown = [f"{name} {value(figures[name])}" for name in shown_names if name in figures]
     missing = [name for name in shown_names if name not in figures]
     shown += [f"{name} missing" for name in missing]
     verdicts = [f"{row} {verdict}" for row, verdict in sorted(rows.items())

@@ -101,12 +101,15 @@ one; the offset of the schematic over 30 samples at tt is 4.43 mV (`signoff
 sim signoff/channel.toml channel_offset --schematic --samples 30`).
 
 The 30-sample offset is one draw of a spread: over 200 samples at tt
-(`make mismatch`, every block extracted) the sigma is 5.57 mV with a 95%
-interval of 5.07 to 6.18 mV and the mean is -0.68 mV. `make crossings` runs
-the shortest benches at the corner crossings on the extracted channel, and
-every row holds there (doc/design.rst). `make common-mode` runs the cutoff,
-THD and wake-up with the input common mode at 1.3 and 1.7 V at slow and fast,
-and every row holds there too (doc/datasheet.rst).
+(`make mismatch`, every block extracted) the sigma is 4.94 mV with a 95%
+interval of 4.50 to 5.47 mV and the mean is 0.20 mV; 30 samples at codes 0
+and 63 give the code-32 figure, since the banks switch only capacitance.
+`make crossings` runs the shortest benches, the trim search and level_up at
+the corner crossings on the extracted channel (doc/design.rst). `make
+common-mode` runs the cutoff, THD and wake-up with the input common mode at
+1.3 and 1.7 V at slow and fast (doc/datasheet.rst). `make drift` gives the
+cutoff over 0 to 70 C and 3.0 to 3.6 V with the code trimmed at 27 C and
+3.3 V: within 4.4% of 300 Hz everywhere (doc/datasheet.rst).
 
 Each leaf block is drawn by its own script in `layout/` and passes the kit's
 DRC with zero errors and an LVS match in its own configuration, with one row

@@ -32,7 +32,7 @@ sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
 
 import fit  # noqa: E402
 import post  # noqa: E402
-from ngspice import RunError, SpiceError, bench_circuit, control, run, swap_channel, write_table  # noqa: E402
+from ngspice import RunError, SpiceError, bench_circuit, bench_environment, control, run, swap_channel, write_table  # noqa: E402
 
 AC_BENCH = ROOT / "benches" / "channel_ac.sp"
 CHANNEL = ROOT / "cells" / "channel.spice"
@@ -158,12 +158,10 @@ def main():
     parser.add_argument("--shifts", type=numbers, default=[])
     parser.add_argument("--spectrum", type=int, default=0, help="periods of a long 1 Vpp run, harmonics to 4 kHz")
     arguments = parser.parse_args()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not (header and netlist and arguments.out):
-        print("SIGNOFF_HEADER, SIGNOFF_NETLIST and an output folder are needed", file=sys.stderr)
+    environment = bench_environment(arguments.out)
+    if environment is None:
         return 2
-    out = Path(arguments.out)
+    header, netlist, out = environment
     cards = out / "ota_model.spice"
     if not cards.is_file():
         print(f"no model cards at {cards}: run model/fit.py first", file=sys.stderr)

@@ -1,8 +1,10 @@
 """Decks built from the channel's benches, and one batch ngspice run of a deck
 written into a folder, for the command benches."""
 
+import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -78,3 +80,14 @@ def write_table(path, header, rows):
         handle.write(",".join(header) + "\n")
         for row in rows:
             handle.write(",".join(f"{value:.6g}" for value in row) + "\n")
+
+
+def bench_environment(out):
+    """$SIGNOFF_HEADER, $SIGNOFF_NETLIST and out of a command bench as a header,
+    a netlist and a folder, or None after saying what is missing."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not (header and netlist and out):
+        print("SIGNOFF_HEADER, SIGNOFF_NETLIST and an output folder are needed", file=sys.stderr)
+        return None
+    return header, netlist, Path(out)

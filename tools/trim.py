@@ -24,7 +24,7 @@ sys.path[:0] = [str(ROOT / "tools"), str(ROOT / "model"), str(ROOT / "benches")]
 
 import measure  # noqa: E402
 import post  # noqa: E402
-from ngspice import RunError, SpiceError, bench_circuit, control, run, write_table  # noqa: E402
+from ngspice import RunError, SpiceError, bench_circuit, bench_environment, control, run, write_table  # noqa: E402
 
 AC_BENCH = ROOT / "benches" / "channel_ac.sp"
 CHANNEL = ROOT / "cells" / "channel.spice"
@@ -291,12 +291,10 @@ def main():
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--target", type=float, default=TARGET)
     arguments = parser.parse_args()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not (header and netlist and arguments.out):
-        print("SIGNOFF_HEADER, SIGNOFF_NETLIST and an output folder are needed", file=sys.stderr)
+    environment = bench_environment(arguments.out)
+    if environment is None:
         return 2
-    out = Path(arguments.out)
+    header, netlist, out = environment
     folder = out / "trim"
 
     try:

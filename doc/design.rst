@@ -999,18 +999,18 @@ at fast_3v0), and the lowest linear range is 1.059 V at ff_bcs_cold.
      - cutoff_hz 214, peaking_db 0.001248, range_low 1.921, range_high 1.463
      - cutoff_hz 396.3, peaking_db 1.571e-06, range_low 1.916, range_high 1.462
    * - cmfb_loop
-     - no figures: cmfb_loop at slow: cm1_op_v=1.4686, cm2_op_v=1.4769, cm1_v=1.4686, cm2_v=1.4769, vcm_v=1.5, cm1_peak_v=1.6648, cm2_peak_v=1.4769, cm1_offset_mv=-31.393, cm2_offset_mv=-23.112, overshoot1_mv=196.23, overshoot2_mv=0.021, 
-     - no figures: cmfb_loop at fast_3v0: cm1_op_v=1.4741, cm2_op_v=1.4802, cm1_v=1.4741, cm2_v=1.4802, vcm_v=1.5, cm1_peak_v=1.7309, cm2_peak_v=1.4802, cm1_offset_mv=-25.862, cm2_offset_mv=-19.838, overshoot1_mv=256.79, overshoot2_mv=0, loop
-     - no figures: cmfb_loop at ff_wcs: cm1_op_v=1.4731, cm2_op_v=1.4802, cm1_v=1.4731, cm2_v=1.4802, vcm_v=1.5, cm1_peak_v=1.6796, cm2_peak_v=1.4802, cm1_offset_mv=-26.869, cm2_offset_mv=-19.826, overshoot1_mv=206.48, overshoot2_mv=0.003, 
-     - no figures: cmfb_loop at ss_bcs: cm1_op_v=1.4739, cm2_op_v=1.4809, cm1_v=1.4739, cm2_v=1.4809, vcm_v=1.5, cm1_peak_v=1.7356, cm2_peak_v=1.4809, cm1_offset_mv=-26.086, cm2_offset_mv=-19.117, overshoot1_mv=261.71, overshoot2_mv=0, loop
-     - no figures: cmfb_loop at tt_wcs_cold: cm1_op_v=1.4691, cm2_op_v=1.4779, cm1_v=1.4691, cm2_v=1.4778, vcm_v=1.5, cm1_peak_v=1.6587, cm2_peak_v=1.4778, cm1_offset_mv=-30.883, cm2_offset_mv=-22.18, overshoot1_mv=189.54, overshoot2_mv=0.018, l
-     - no figures: cmfb_loop at ff_bcs_cold: cm1_op_v=1.4781, cm2_op_v=1.4857, cm1_v=1.4781, cm2_v=1.4857, vcm_v=1.5, cm1_peak_v=1.7567, cm2_peak_v=1.4857, cm1_offset_mv=-21.929, cm2_offset_mv=-14.34, overshoot1_mv=278.64, overshoot2_mv=0, loop1
+     - pm1_deg 70.8, pm2_deg 81.57
+     - pm1_deg 63.16, pm2_deg 79.45
+     - pm1_deg 69.85, pm2_deg 81.4
+     - pm1_deg 64.48, pm2_deg 79.69
+     - pm1_deg 70.74, pm2_deg 81.56
+     - pm1_deg 64.38, pm2_deg 79.66
    * - bias_start
-     - no figures: bias_start at slow: final_na printed 82.624 and 82.625
+     - start_us 154.6, final_na 82.62 to 82.62
      - start_us 157, final_na 126.8
      - start_us 132.6, final_na 103.3
      - start_us 157.3, final_na 102
-     - no figures: bias_start at tt_wcs_cold: final_na printed 81.782 and 81.783
+     - start_us 147.9, final_na 81.78 to 81.78
      - start_us 125.5, final_na 100.4
    * - channel_wake
      - wake_ms 5.62, final_cm_v 1.477, final_vdiff_v 0.4065

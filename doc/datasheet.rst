@@ -288,15 +288,15 @@ Characteristics
      - overload
    * - output above vadc, vadc and vcm lost (V)
      - at most 0.7
-     - 0.585
-     - 0.640
+     - 0.584
+     - 0.641
      - 0.497
      - ext
      - clamp
    * - current into vadc, vadc and vcm lost (uA)
      - at most 0.3
-     - 0.056
-     - 0.054
+     - 0.055
+     - 0.055
      - 0.062
      - ext
      - clamp

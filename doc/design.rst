@@ -674,6 +674,16 @@ Every AC run starts from the default code's operating point with the code
 pins, the level shifters' inner nodes and their lines set to the code's own
 levels, so that only that first operating point needs gmin stepping.
 
+bias_start, which simulates two whole channels with their banks and level
+shifters at a 1 us step, runs 1 ms rather than 3 ms, since every start-up
+ends within 0.2 ms. ``make long-runs`` runs it over 3 ms at tt, slow, fast and
+ss_bcs; the 3 ms runs of signoff run signoff/channel.toml before the change
+and the 1 ms runs of the clean-clone sign-off of c910a79 agree in every
+start-up time and final current at every corner and at 0 and 70 C to the
+four digits printed (for example 154.58 us to 82.62 nA at slow, 167.64 us to
+129.52 nA at ss_bcs and 70 C). That cut the channel's sign-off by about 18
+CPU-minutes.
+
 ``benches/code_step.sp`` holds a 0.4 V differential input and steps the code
 32 to 0 to 63 to 32 with 1 us edges through 1 kohm, 15 ms apart, after the
 channel has woken. The step to code 63 settles slowest, because the units

@@ -62,8 +62,8 @@ and its switched load of 125 Mohm to vcm a side.
 | adc_load_final_cm (V) | 1.45 to 1.55 | 1.483 | 1.482 | 1.485 | 1.483 | adc_load |
 | overload_recovery (ms) | at most 10 | 6.23 | 8.71 | 4.12 | 4.58 | overload |
 | overload_final_cm (V) | 1.45 to 1.55 | 1.480 | 1.477 | 1.483 | 1.481 | overload |
-| clamp_above_vadc (V) | at most 0.7 | 0.585 | 0.640 | 0.497 | 0.631 | clamp |
-| clamp_adc_current (uA) | at most 0.3 | 0.056 | 0.054 | 0.062 | 0.038 | clamp |
+| clamp_above_vadc (V) | at most 0.7 | 0.584 | 0.641 | 0.497 | 0.631 | clamp |
+| clamp_adc_current (uA) | at most 0.3 | 0.055 | 0.055 | 0.062 | 0.038 | clamp |
 | clamp_recovery (ms) | at most 10 | 3.02 | 4.23 | 2.15 | 2.16 | clamp |
 | clamp_final_cm (V) | 1.45 to 1.55 | 1.480 | 1.477 | 1.483 | 1.481 | clamp |
 | thd_model (dBc) | at most -36 | -55.70 (m) | -55.95 (m) | -55.29 (m) | -54.97 (m) | model |
@@ -83,7 +83,7 @@ and its switched load of 125 Mohm to vcm a side.
 | trimmed_error (%) | -2 to 2 | -0.244 | +0.468 | -0.009 | +0.155 | trim |
 | code_step_size (%) | at most 3 | 2.800 | 2.812 | 2.797 | 2.797 | trim |
 | default_code | 32 | 32 | 32 | 32 | 32 | trim |
-| default_cutoff (%) | -0.5 to 0.5 | 0.00005 | 0.00007 | -0.00003 | -0.00001 | trim |
+| default_cutoff (%) | -0.5 to 0.5 | 0.00000 | -0.00003 | -0.00005 | 0.00001 | trim |
 | code_step_settle (ms) | at most 10 | 5.33 | 7.32 | 3.63 | 4.03 | code_step |
 | code_step_cm_low (V) | at least 1.45 | 1.480 | 1.479 | 1.482 | 1.481 | code_step |
 | code_step_cm_high (V) | at most 1.55 | 1.489 | 1.489 | 1.489 | 1.492 | code_step |
@@ -182,12 +182,15 @@ list, so the channel is not signed off yet.
 | `make cells` | types out `cells/ota.spice` and `cells/ota_in.spice` from `cells/gen_ota.py`, and `cells/cap_array1.spice` and `cells/cap_array2.spice` from `cells/gen_caps.py` |
 
 `bash .ci/run` installs what the tests need and runs `make test`, which
-runs the seven configurations side by side. On a clean clone of commit
-8f45f84, with an empty HOME on 8 cores, it took 16 min 27 s and ended
-`SIGNOFF PASS` for all seven: bias, caps, channel (four corners, the model
-bench and both circuit faults), clamp, cmfb, enable and ota. `make main` on a
-clean clone of commit d4518cd took 4 min 33 s, the time of channel_tran with
-the extracted OTAs.
+runs the eight configurations side by side. On a clean clone of commit
+c910a79, with an empty HOME on 8 cores and nothing else running, it took
+24 min 6 s of wall time and 157.7 CPU-minutes (9,365 s user and 98 s
+system), ran 456 tests and ended `SIGNOFF PASS` for all eight: bias, caps,
+channel (four corners, the model and trim benches and its three circuit
+faults), clamp, cmfb, enable, level_up and ota. The trim bench, which runs
+the channel's AC at every code, is about 11 of those CPU-minutes.
+`make main` on a clean clone of commit d4518cd took 4 min 33 s, the time of
+channel_tran with the extracted OTAs; it was not timed again.
 
 ## The model in a designer's own deck
 

@@ -433,3 +433,15 @@ stopped with "Cannot read environmental variable ROOT": signoff writes $ROOT
 out in the decks it runs, but a command bench builds its own decks from
 channel_ac.sp (model, tt). The shared deck helper of model/ngspice.py now
 writes $ROOT out as the project's root.
+
+Supply-current run without an operating point
+---------------------------------------------
+
+With the level shifters in the channel, channel_supply at tt, which starts
+in power-down and had no resistance from its nodes to ground, failed gmin
+and source stepping and then the transient operating point, and gave no
+figure (signoff run signoff/channel.toml). In power-down the node between
+each level shifter's input device and its enable device has both devices
+off. A .ic on those nodes did not help; 100 Tohm from every node
+(``.option rshunt=1e14``) does, and moves the supply current by under 0.1 nA
+against 0.45 nA at 1 Tohm.

@@ -188,7 +188,7 @@ c910a79, with an empty HOME on 8 cores and nothing else running, it took
 system), ran 456 tests and ended `SIGNOFF PASS` for all eight: bias, caps,
 channel (four corners, the model and trim benches and its three circuit
 faults), clamp, cmfb, enable, level_up and ota. The trim bench, which runs
-the channel's AC at every code, is about 11 of those CPU-minutes.
+the channel's AC at every code, is about 15 of those CPU-minutes.
 `make main` on a clean clone of commit d4518cd took 4 min 33 s, the time of
 channel_tran with the extracted OTAs; it was not timed again.
 

@@ -681,7 +681,8 @@ ss_bcs; the 3 ms runs of signoff run signoff/channel.toml before the change
 and the 1 ms runs of the clean-clone sign-off of c910a79 agree in every
 start-up time and final current at every corner and at 0 and 70 C to the
 four digits printed (for example 154.58 us to 82.62 nA at slow, 167.64 us to
-129.52 nA at ss_bcs and 70 C). That cut the channel's sign-off by about 18
+129.52 nA at ss_bcs and 70 C), and ``make long-runs`` at tt gave the same
+136.72 and 149.36 us to 90.51 and 114.91 nA at 0 and 70 C as the 1 ms run. That cut the channel's sign-off by about 18
 CPU-minutes.
 
 ``benches/code_step.sp`` holds a 0.4 V differential input and steps the code

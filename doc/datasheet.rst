@@ -494,7 +494,8 @@ Linearity
 THD of the differential output against the input amplitude and against the
 input common mode, and the harmonics of a long run at 1 Vpp, from the model
 (``make linearity``: the model_linearity bench of ``records/channel.toml``
-at each corner, refitted there to the extracted OTAs). gm/gm0 is the
+at each corner, refitted there to the extracted OTAs). This picture and its figures are from the channel before its banks and
+level shifters, and were not drawn again. gm/gm0 is the
 describing-function gm of ota_in at the amplitude it sees, against its
 small-signal gm. The tables are written by ``tools/linearity.py``. They were
 made before the OTA wiring was mirrored and the other blocks were drawn. A
@@ -804,7 +805,8 @@ Noise
 The noise is an estimate from a .noise analysis of the transistor channel at
 tt on the extracted channel (the channel_noise bench of
 ``records/channel.toml``, ``make records``), with the 10 kohm sensor
-resistors a side and the ADC's 2 pF a side, solved without KLU. It is
+resistors a side and the ADC's 2 pF a side, solved without KLU. This picture and its figures are from the channel before its banks and
+level shifters, and were not drawn again. It is
 referred to the differential input through the channel's own response, and
 every integral starts at 0.1 Hz. The kit's rhigh and rppd resistors make
 their full thermal noise in ngspice's .noise: a 1.08 Mohm rhigh and a
@@ -842,7 +844,9 @@ Wake-up and power-down
 .. image:: wakeup.png
    :width: 80%
 
-The wake-up with a 0.4 V differential input from the enable edge at 100 us
+The picture below is from the channel before its banks and level shifters
+(its power-down record was not run again); the wake-up figures of the banked
+channel are in the characteristics table. The wake-up with a 0.4 V differential input from the enable edge at 100 us
 (channel_wake of signoff run signoff/channel.toml, tt, extracted), and a
 power-down after the channel has settled, with the supply current (the
 channel_sleep bench of ``records/channel.toml`` at tt, extracted,

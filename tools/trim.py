@@ -191,13 +191,19 @@ def latch_levels(voltages):
 
 # runs
 
-def seed(circuit, folder):
-    """Every node's voltage at the default code's operating point."""
-    run(circuit + control("op", "write seed.raw"), folder, "seed")
-    raw = folder / "seed.raw"
+def last_point(folder, name):
+    """Every node's voltage at the last point of folder/name.raw, which is then
+    removed: the record is needed only for that point."""
+    raw = folder / f"{name}.raw"
     voltages = final_voltages(raw)
     raw.unlink()
     return voltages
+
+
+def seed(circuit, folder):
+    """Every node's voltage at the default code's operating point."""
+    run(circuit + control("op", "write seed.raw"), folder, "seed")
+    return last_point(folder, "seed")
 
 
 def code_levels(voltages, code):
@@ -226,8 +232,8 @@ def code_levels(voltages, code):
     return levels
 
 
-def cutoff_at(circuit, voltages, folder, code):
-    """Cutoff at code, from an operating point that starts at the default
+def response_at(circuit, voltages, folder, code):
+    """Cutoff, peaking and low-frequency gain at code, from an operating point that starts at the default
     code's solution with the code's own levels on the nodes that follow it.
 
     From the bench's few nodesets every operating point needs gmin stepping,
@@ -236,16 +242,12 @@ def cutoff_at(circuit, voltages, folder, code):
     name = f"code{code}"
     deck = without_nodesets(circuit) + nodesets(code_levels(voltages, code))
     run(deck + control(*code_lines(code), *ac_lines(name)), folder, name)
-    return post.response(folder / f"{name}.dat")[0]
+    return post.response(folder / f"{name}.dat")
 
 
 def sweep(circuit, voltages, folder):
     """(code, cutoff, peaking, gain) of every code."""
-    rows = []
-    for code in range(LOWEST, HIGHEST + 1):
-        cutoff_at(circuit, voltages, folder, code)
-        rows.append((code, *post.response(folder / f"code{code}.dat")))
-    return rows
+    return [(code, *response_at(circuit, voltages, folder, code)) for code in range(LOWEST, HIGHEST + 1)]
 
 
 def default_state(circuit, folder):
@@ -260,10 +262,7 @@ def default_state(circuit, folder):
         "write default_tran.raw",
     ), folder, "default_tran")
 
-    # every node of the last point, and not the whole record of them
-    raw = folder / "default_tran.raw"
-    final = final_voltages(raw)
-    raw.unlink()
+    final = last_point(folder, "default_tran")
     code = decode(*latch_levels(final))
 
     # without vddd each latch is bistable, and from nodesets on its lines
@@ -301,7 +300,8 @@ def main():
         circuit = bench_circuit(AC_BENCH.read_text(), [header, netlist, str(CHANNEL)], "channel")
         voltages = seed(circuit, folder / "seed")
 
-        code, tried = bisect_code(lambda code: cutoff_at(circuit, voltages, folder / "search", code), arguments.target)
+        code, tried = bisect_code(lambda code: response_at(circuit, voltages, folder / "search", code)[0],
+                                  arguments.target)
         trimmed = tried[code]
         print(f"code = {code}")
         print(f"trimmed_cutoff_hz = {trimmed:.3f}")

@@ -183,11 +183,13 @@ list, so the channel is not signed off yet.
 
 `bash .ci/run` installs what the tests need and runs `make test`, which
 runs the eight configurations side by side. On a clean clone of commit
-c910a79, with an empty HOME on 8 cores and nothing else running, it took
-24 min 6 s of wall time and 157.7 CPU-minutes (9,365 s user and 98 s
+976db97, with an empty HOME on 8 cores and nothing else running, it took
+25 min 29 s of wall time and 162.3 CPU-minutes (9,637 s user and 98 s
 system), ran 456 tests and ended `SIGNOFF PASS` for all eight: bias, caps,
 channel (four corners, the model and trim benches and its three circuit
-faults), clamp, cmfb, enable, level_up and ota. The trim bench, which runs
+faults), clamp, cmfb, enable, level_up and ota. That is over the aims of
+25 minutes and 160 CPU-minutes by half a minute and 2 CPU-minutes; the same
+run of c910a79 took 24 min 6 s and 157.7 CPU-minutes. The trim bench, which runs
 the channel's AC at every code, is about 15 of those CPU-minutes.
 `make main` on a clean clone of commit d4518cd took 4 min 33 s, the time of
 channel_tran with the extracted OTAs; it was not timed again.
